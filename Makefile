@@ -1,0 +1,34 @@
+# schtill build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test pytest signoff clean
+
+all: test
+
+# Simulate the regulator at the typical corner
+sim:
+	@echo "== reg at tt"
+	@$(SIGNOFF) sim signoff/schtill.toml reg --corner tt | grep -E '^ *vout_v *='
+	@echo "== loop at tt"
+	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -E '^ *pm_min_(deg|load_ua) *='
+	@echo "== iq at tt"
+	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -E '^ *iq_ua *='
+
+# Run the unit tests, then sign-off on every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,25 @@
+schtill dc: output over load at the run's supply
+
+.param vdd=1.8 ven=1.2 vref=1.0
+
+* supply, reference and enable
+vin vin 0 {vdd}
+vref refsrc 0 {vref}
+rref refsrc vref 10k
+ven ensrc 0 {ven}
+ren ensrc en 1k
+
+.include ../ip/schtill_core.spice
+.include ../ip/schtill_ldo.spice
+xldo vin 0 en vref vout schtill_ldo
+iload vout 0 0
+xcload vout 0 cap_cmim w=258.2u l=258.2u
+
+.control
+save v(vout)
+dc iload 0 10m 0.25m
+meas dc vout_min_v min v(vout)
+meas dc vout_max_v max v(vout)
+.endc
+
+.end

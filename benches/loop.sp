@@ -1,0 +1,73 @@
+schtill loop: Tian probes at VPT to VOUT and at FB to INN over load
+
+.param vdd=1.8 ven=1.2 vref=1.0 iload=0
+.param acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0
+
+* supply, reference and enable
+vin vin 0 {vdd}
+vref refsrc 0 {vref}
+rref refsrc vref 10k
+ven ensrc 0 {ven}
+ren ensrc en 1k
+
+.include ../ip/schtill_core.spice
+xcore vin 0 en vref vout vpt fb inn schtill_core
+xcload vout 0 cap_cmim w=258.2u l=258.2u
+iload vout 0 {iload}
+
+* Tian probes, a series source and an injected current each
+vtian_vpt vpt vout dc 0 ac {acv_vpt}
+itian_vpt 0 vout dc 0 ac {aci_vpt}
+vtian_fb fb inn dc 0 ac {acv_fb}
+itian_fb 0 inn dc 0 ac {aci_fb}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* sweep zero load and 20 log-spaced loads from 10 uA to 10 mA
+let index = 0
+foreach load 0 1e-05 1.438e-05 2.069e-05 2.976e-05 4.281e-05 6.158e-05 8.859e-05 0.0001274 0.0001833 0.0002637 0.0003793 0.0005456 0.0007848 0.001129 0.001624 0.002336 0.00336 0.004833 0.006952 0.01
+  if index lt 10
+    set tag = "0$&index"
+  else
+    set tag = "$&index"
+  end
+  if index eq 0
+    echo "$tag $load" > tian_loads.dat
+  else
+    echo "$tag $load" >> tian_loads.dat
+  end
+  alterparam iload = $load
+
+  * measure the VPT probe, voltage then current injection
+  alterparam acv_vpt = 1
+  alterparam aci_vpt = 0
+  reset
+  ac dec 40 10 3g
+  alterparam acv_vpt = 0
+  alterparam aci_vpt = 1
+  reset
+  ac dec 40 10 3g
+  wrdata tian_vpt_{$tag}.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)
+  destroy all
+  alterparam aci_vpt = 0
+
+  * measure the FB probe the same way
+  alterparam acv_fb = 1
+  alterparam aci_fb = 0
+  reset
+  ac dec 40 10 3g
+  alterparam acv_fb = 0
+  alterparam aci_fb = 1
+  reset
+  ac dec 40 10 3g
+  wrdata tian_fb_{$tag}.dat ac1.v(fb) ac1.v(inn) ac1.i(vtian_fb) ac2.v(fb) ac2.v(inn) ac2.i(vtian_fb)
+  destroy all
+  alterparam aci_fb = 0
+
+  let index = index + 1
+end
+.endc
+
+.end

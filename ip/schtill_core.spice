@@ -1,0 +1,17 @@
+* schtill regulator core
+
+.subckt schtill_core VIN GND EN VREF VOUT VPT FB INN
+
+xbias VIN GND EN NB PB SHDN schtill_bias
+xea VIN GND VREF INN X N1 G NB SHDN schtill_ea
+xccfb VIN GND IN_N IN_P IN_C G NB PB schtill_ccfb
+xcomp VIN VOUT X N1 IN_N IN_P IN_C G schtill_comp
+xpass VIN G VPT schtill_pass
+xdiv VOUT FB GND schtill_div
+
+* estimated wire loads
+xwg G GND cparasitic c=150f  ; pass gate bus across the pass array
+xwo VOUT GND cparasitic c=300f  ; output bus
+xwn N1 GND cparasitic c=30f  ; N1 from stage 1 to stage 2
+
+.ends schtill_core

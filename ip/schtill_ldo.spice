@@ -1,0 +1,7 @@
+* schtill regulator
+
+.subckt schtill_ldo VIN GND EN VREF VOUT
+
+xcore VIN GND EN VREF VOUT VOUT FB FB schtill_core
+
+.ends schtill_ldo

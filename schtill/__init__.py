@@ -1,0 +1,1 @@
+# schtill verification scripts
