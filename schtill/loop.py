@@ -410,15 +410,18 @@ def number(value, digits=4):
     return f"{value:.{decimals}f}"
 
 
-def worst_load(results):
-    return min(results, key=lambda result: result.vpt.pm)
+def worst_load(results, probe="vpt"):
+    return min(results, key=lambda result: getattr(result, probe).pm)
 
 
 def figure_lines(results):
     worst = worst_load(results)
+    worst_fb = worst_load(results, "fb")
     lines = [
         f"pm_min_deg = {worst.vpt.pm:.2f}",
         f"pm_min_load_ua = {number(worst.load * 1e6)}",
+        f"fb_pm_min_deg = {worst_fb.fb.pm:.2f}",
+        f"fb_pm_min_load_ua = {number(worst_fb.load * 1e6)}",
     ]
     for result in results:
         kk = f"{result.index:02d}"
@@ -455,8 +458,9 @@ def table_lines(results):
         row += cell(None if pair is None else pair.frequency / 1e6, 9, "{:.4g}")
         lines.append(row)
 
-    worst = worst_load(results)
-    lines.append(f"  least vpt phase margin {worst.vpt.pm:.2f} deg at {number(worst.load * 1e6)} uA")
+    for probe in PROBES:
+        worst = worst_load(results, probe)
+        lines.append(f"  least {probe} phase margin {getattr(worst, probe).pm:.2f} deg at {number(worst.load * 1e6)} uA")
     return lines
 
 

@@ -281,6 +281,25 @@ def test_worst_load_in_either_order(tmp_path, order):
     assert found["vpt_pm_deg_01"] > found["pm_min_deg"] + 10
 
 
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_fb_load_in_either_order(tmp_path, order):
+    steady = 1 / (s + 1e-3) * pair(4, 0.8)
+    shaky = 1 / (s + 1e-3) * pair(2, 1.5)
+    ratios = [(steady, shaky), (steady, steady), (steady, steady)]
+    if order == "worst last":
+        ratios.reverse()
+    write_case(tmp_path, ratios, loads=[0.0, 1e-5, 1e-2])
+
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    shaky_pm = reference_of(shaky)[0][-1][1]
+    report(f"{order}: fb_pm_min_deg {found['fb_pm_min_deg']} at {found['fb_pm_min_load_ua']} uA")
+    assert found["fb_pm_min_deg"] == pytest.approx(shaky_pm, abs=0.1)
+    assert found["fb_pm_min_load_ua"] == (0.0 if order == "worst first" else 10000.0)
+    assert found["pm_min_deg"] > found["fb_pm_min_deg"] + 10
+
+
 # Command line
 def test_committed_cases_are_current(tmp_path):
     cases.main(str(tmp_path))
@@ -292,7 +311,7 @@ def test_command_line_output(tmp_path):
     result = run_cli(CASES / "good")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    names = ["pm_min_deg", "pm_min_load_ua"]
+    names = ["pm_min_deg", "pm_min_load_ua", "fb_pm_min_deg", "fb_pm_min_load_ua"]
     for kk in ("00", "01"):
         names += [f"load_ua_{kk}"]
         names += [f"{probe}_{figure}_{kk}" for probe in loop.PROBES for figure in ("pm_deg", "gm_db", "ugf_mhz")]

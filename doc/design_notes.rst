@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause
+and the fix or the reason that it stays open. Figures come from scratch
+ngspice runs of the schematic at the typical corner unless the entry names
+another corner or a run of ``signoff``.
+
+Loop margins at the VPT probe with the planned sizes
+----------------------------------------------------
+
+With the first estimates (Cm 4.5 pF, C_N1 5 pF, Cf 2 x 1 pF, Rf 100 kOhm,
+a 30 uA stage 2) the return ratio at the VPT probe crossed 0 dB between
+1.5 and 17 MHz with -60 to -17 degrees at every load from zero to 10 mA.
+The cause is the one that the review predicted for high loads (R3), seen at
+every load. Above the corner 1/(Ra Cf) of the feedback stage, near 3 MHz,
+the stage no longer acts as a capacitor but as a flat transconductance, so
+the inner loop (pass device and feedback stage) is a double integrator at its
+crossing. The operating point gave gm Rf of only 1.7 to 2.3 for the half-cells
+and a Q near 8 at 1 mA.
+
+A fixed feedback stage cannot cover the range. The pass device's gm runs from
+about 0.3 mS at zero load (the divider's 10 uA) to about 40 mS at 10 mA, and
+the Q of the inner pair grows with it. The fix is a passive 4 pF Miller
+capacitor (Cc) from G to VOUT in schtill_comp beside the feedback stage. Cc
+has no corner, so it keeps the inner loop single-pole at high load, while the
+feedback stage adds its active capacitance where the load is light. The
+feedback stage now runs its half-cells at 2 uA with 1:1 outputs, with
+Cf 1 pF and Rf 100 kOhm.
+
+Main path over the inner loop at zero load
+------------------------------------------
+
+With Cc in place, zero load and 10 uA still failed. The main path (stage 1,
+C_N1, stage 2) and the inner loop cancel near 150 to 400 kHz, which leaves a
+notch in the VPT return ratio with extra 0 dB crossings at -30 to -110
+degrees. Both paths scale with the pass device's gm, so the notch frequency
+does not move with load, but it falls below 0 dB only where that gm is
+smallest. The fix lowers gm1 and gm2 without lowering their currents: 100 kOhm
+of rppd in each source of the stage-1 pair (0.1 V, which leaves the tail
+0.2 V at ss, -40 C) and 20 kOhm in the source of stage 2.
+
+A 50 kOhm stage-2 resistor was tried first. At ss and ff, 85 C and zero load
+it held the source of stage 2 0.3 V below VIN, so G could not rise far enough
+to shut the pass device off, and VOUT sat at 1.37 V and 2.47 V.
+
+Main loop ringing that the VPT probe did not show
+--------------------------------------------------
+
+The loop bench then read 57.7 degrees at the VPT probe, but the FB probe gave
+5 to 18 degrees at a 160 kHz crossing, and the reg run rang with a 6 us
+period. The VPT probe saw the same pole pair only as a negative gain margin.
+Cm reached the mirror node X through an impedance of 1/gm of a 1 uA mirror,
+so the Cm path stopped being capacitive near gm/Cm, below the main loop's
+crossing, and C_N1 alone set N1. The fix runs 4 uA more through both mirror
+branches (xbx and xb1 balance each other, so the pair sees no offset), which
+raises gm at X five times, and Cm is now 8 pF with C_N1 8 pF. The FB probe
+reads 71 to 75 degrees at a 90 kHz crossing. The configuration now holds the
+FB probe's worst margin as a row of its own (main_loop_phase_margin), because
+the locked row reads the VPT probe only.
+
+Start-up overshoot from a railed N1
+-----------------------------------
+
+At the enable edge FB is below VREF, stage 1 is steered and N1 rails at VIN.
+With a main loop this slow, N1 needs about 4 us to come back, and VOUT rose to
+1.78 V at no load. The slope clamp limits dV/dt but not the level. The fix is
+a clamp on N1 (xrep1, xrep2, xclamp in schtill_ea) that sinks the stage-1
+current once N1 passes a replica of the point where stage 2 turns off. The
+no-load start-up now peaks at 1.219 V and settles in 8.5 us.
+
+Operating point in shutdown
+---------------------------
+
+With EN low the operating point did not converge, because the feedback stage,
+the slope clamp and the pair's tail float. ngspice fell back to a transient
+operating point that left VOUT at 0.29 V, which failed the startup bench's
+EN-low hold. At ss, 85 C and 1 mA the loop bench's operating point also
+failed with 'timestep too small'. The sign-off options now add rshunt=1e12
+(1 pA at 1 V on every node) and raise itl1 and itl2.
+
+Bias block
+----------
+
+- A self-contained EN leaker put the trip point out of range. In the 0.6 to
+  0.9 V window the input NMOS is in moderate inversion, so its trip moves 60
+  to 70 mV per doubling of the leaker current, and a gate-grounded PMOS
+  leaker varies about eight times over VIN and corners (about 400 mV of
+  spread). The comparator leaker is now mirrored from the core, and a small
+  wake stage starts the core first.
+- A kick coupled from the sleep edge failed with slow EN ramps at 2.5 V: the
+  kick node was never pulled low and the core stayed off. The kick node is
+  now discharged in sleep and charged by the running core, and SHDN waits for
+  it.
+- On a supply ramp with EN low the core woke briefly (0.43 to 0.66 uA peak),
+  because the wake node started at 0 V. A 25 fF capacitor from that node to
+  VIN holds it.
+- The bias_start time printed as -0 from a product of a negative zero. The
+  bench now sets exactly 0.
+
+Loop measurement code
+---------------------
+
+- Straight-line interpolation between sweep points misplaced the crossings
+  next to a Q = 4 resonance by 1.3 degrees at 40 points a decade. A cubic
+  through four neighbouring points replaced it.
+- A fit band of 30 times the unity-gain frequency on either side let far
+  parasitic poles pull Q off by about 5%. The band now ends where the return
+  ratio falls to -30 dB.
+- The Q of two real poles depends on the sweep (0.34 or 0.46 for one loop),
+  so below Q = 0.5 a sentence is printed in place of a figure.
+- wrdata's nine digits make T inaccurate below about 1e-4, so the tests
+  compare T only above 1e-3.
+
+Open
+----
+
+- Supply rejection at 10 kHz is 19 dB at tt against 36 dB. G follows VIN to
+  within 2% at 10 kHz, but N1 follows it only to 0.96, and with the main loop
+  crossing near 90 kHz the loop gain at 10 kHz is about 20 dB. Longer
+  feedback-stage outputs (less conductance from G to GND) did not change it.
+- The falling load edge overshoots by 230 mV at tt against 180 mV. G has to
+  rise about 0.6 V within the 1 us edge, and the slope clamp and the
+  feedback stage do not lift it fast enough. A 2 pF slope-clamp capacitor
+  cut it only to 221 mV and slowed start-up, so it was not kept.

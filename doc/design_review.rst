@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it
+and who worked concrete cases through it by hand and with a small-signal
+model. The table keeps each fault that they showed, the fix that the plan
+took, and the test or run that covers it with its result now. Results are
+from the schematic (no layout is drawn yet) in the first whole ``signoff run``
+of this configuration unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - R1
+     - At the enable edge stage 1 is steered and the stage-2 sink pulls G to
+       GND, so the pass device charges 100 pF at tens of V/us and VOUT
+       overshoots to about 1.75 V at tt, 1.8 V.
+     - high
+     - An unbiased slope clamp (Csc 1 pF into an NMOS diode mirrored 1:10 into
+       a PMOS that lifts G). The first cut adds a clamp on N1, because the
+       slope clamp alone still let VOUT reach 1.78 V (design notes).
+     - startup bench at every corner and both loads. At tt the peak is
+       1.219 V (no load) and 1.214 V (10 mA), settled in 8.5 and 9.5 us.
+       At ss_cold and no load the peak is 1.359 V, which is listed as unmet.
+   * - R2
+     - Cm into the mirror node X leaves N1 with only the stage-2 gate, and
+       the Miller loop through Cm has right-half-plane poles at 6 to 30 MHz.
+     - high
+     - C_N1 from N1 to VIN. The first cut keeps C_N1 (8 pF) and also raises
+       the mirror's gm at X with 4 uA per branch, so the Cm path stays
+       capacitive past the main loop's crossing.
+     - loop bench, both probes, every corner. At tt the VPT probe reads 72
+       degrees at zero load and 58 degrees at 1 mA, and the FB probe 71 and
+       75 degrees. The reg run no longer rings.
+   * - R3
+     - With the pass device saturated at 1.8 to 2.5 V, the inner pair has a Q
+       of 6 to 11 at 1 mA and 10 mA.
+     - high
+     - Size the feedback stage for a Q of 1 or less. The first cut adds a
+       passive 4 pF Miller capacitor across the pass device, because no
+       fixed sizing of the feedback stage alone covered the pass device's gm
+       from zero load to 10 mA (design notes).
+     - loop bench at all 21 loads. The least VPT margin is 57.7 degrees at
+       tt and 45.3 degrees at ff_cold, 2.5 V. The FB probe finds no complex
+       pair near its crossing, so no Q is printed.
+   * - R4
+     - An extractor that takes the first crossing and adds 180 degrees
+       reports 83 degrees for a loop whose worst crossing has -30 degrees.
+     - high
+     - Two Tian probes, phase normalised to (-360, 0], the least margin over
+       every crossing, and a failure when the sweep ends too soon.
+     - pytest on the loop code: the three-crossing case reports -30.0
+       degrees, the wrapped phase 93.7 degrees, and every broken input
+       exits non-zero. Both probes print margins at each load.
+   * - R5
+     - The first estimates put the main loop's crossing at 2.3 to 4.5 MHz,
+       above the 2 MHz target.
+     - medium
+     - Stage-1 tail 4 uA, Cm 4.5 pF, Rf 100 kOhm, stage 2 30 uA.
+     - loop bench, FB probe. The crossing is now far lower than planned,
+       about 90 kHz at tt and 100 kHz at ff_hot, because the degenerated
+       stages were needed for zero-load stability. This costs supply
+       rejection at 10 kHz (listed as unmet).
+   * - R6
+     - At ss and 2.5 V with EN at 1.08 V a CMOS gate on VIN reads EN low.
+     - medium
+     - A ground-referenced EN input with a trip point of 0.6 to 0.9 V at any
+       VIN.
+     - Scratch runs of the bias block put the trip points between 0.652 and
+       0.842 V at all five corners at 1.5 and 2.5 V. The reg and startup
+       runs at ss_cold with vdd = 2.5 V are listed below.
+   * - R7
+     - A start-up time built from last-crossing measures fails when there is
+       no overshoot, and device currents fail because devices are renumbered.
+     - medium
+     - Last exit from the band (0 if never left), a run that ends outside the
+       band fails, and the bias current is read across the bias resistor.
+     - bias_start reads 0 us and 0.71 to 1.38 uA at every corner. startup
+       reads 8.5 us at tt on a response that peaks 19 mV above its final
+       value.
+   * - R8
+     - A limit cycle can average to 1.200 V, and iq or psr can read well with
+       the bias stuck at zero or EN read low.
+     - medium
+     - reg prints both its lowest and highest output, and iq, psr, step and
+       startup void the run when VOUT is outside 1.164 to 1.236 V.
+     - One run each outside CI at tt. With the start-up device removed from
+       the bias block, iq was voided but psr ran, because an AC bench starts
+       from a DC operating point that finds the running state; start-up is
+       covered by bias_start, iq, startup and reg. With EN inverted in front
+       of the bias block, iq and all three psr runs were voided.
+   * - C1
+     - Re-enabling at 2.5 V with VOUT partly discharged to 0.8 V: the slope
+       clamp's diode starts from below 0 V, so VOUT could pass 1.32 V before
+       the clamp acts.
+     - high
+     - The startup bench now drops EN at 25 us and raises it again at 30 us,
+       when the no-load output has fallen to about 0.8 V, and vout_peak_v
+       includes that second peak.
+     - startup bench at every corner. At tt the re-enable peaks at 1.210 V.
+       The N1 clamp keeps G near the pass device's threshold while N1 is at
+       its clamp, so the output rises at a limited rate without relying on
+       the slope clamp's diode.

@@ -1,0 +1,66 @@
+# schtill
+
+schtill is a capacitor-less low-dropout regulator hard IP for IHP SG13G2. It takes a 1.5 to 2.5 V rail that is shared with the digital baseband of a 2.4 GHz radio and gives the synthesizer and LNA 1.2 V at 0 to 10 mA. It needs no external capacitor and is meant to be stable with 100 pF of on-chip load from zero load upward, over -40 to 85 C. The loop uses adaptive frequency compensation: a capacitive-coupled feedback stage with Rf across its diode-connected devices, an outer Miller capacitor through the error amplifier's mirror, and a small passive Miller capacitor across the pass device. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor of the PDK.
+
+This is the first cut. Every block is on transistors and the regulator works at the typical corner, but several rows of the specification are not met yet and nothing is drawn. The table below says which.
+
+## Block diagram
+
+```
+ VREF ─┐                         Cm (VOUT into X, mirrored to N1)
+       ▼                    ┌──────────────────────────────────┐
+ INN ─► [EA stage 1] ─N1─► [EA stage 2] ──G──────► [PASS] ─VPT═╪═VOUT ─► load 100 pF, 0..10 mA
+  ║      NMOS pair,  X  │    PMOS CS,      ▲ G      PMOS       │
+  ║      PMOS mirror   C_N1  NMOS sink     ├── Cc ─────────────┤
+  ║      N1 clamp     to VIN               └─[CCFB + clamp]◄─ Cf, Csc
+  FB ◄──────────── [DIV rppd 1:5] ◄──────────────────────────────┘
+ EN ─► [BIAS beta multiplier, start-up, EN input] ─► NB, PB, SHDN to every block
+ ═ marks the two loop-probe points (VPT to VOUT, FB to INN); schtill_ldo joins them
+```
+
+| cell | ports | contents |
+|---|---|---|
+| schtill_bias | VIN GND EN NB PB SHDN | beta multiplier with start-up, ground-referenced EN input with hysteresis, NB and PB bias outputs, shutdown level SHDN |
+| schtill_ea | VIN GND INP INN X N1 G NB SHDN | degenerated NMOS pair with a PMOS mirror, degenerated PMOS common-source stage 2 with an NMOS sink, N1 clamp, pass-gate pull-up in shutdown |
+| schtill_ccfb | VIN GND IN_N IN_P IN_C G NB PB | two feedback half-cells with Rf 100 kOhm, push-pull into G, and the slope clamp |
+| schtill_comp | VIN VOUT X N1 IN_N IN_P IN_C G | Cm 8 pF, C_N1 8 pF, Cf 2 x 1 pF, Cc 4 pF, Csc 1 pF, all cap_cmim |
+| schtill_pass | VIN G VPT | PMOS pass device, W 1200 um, L 0.45 um |
+| schtill_div | VOUT FB GND | six equal 20 kOhm rppd units, FB one unit below VOUT |
+| schtill_core | VIN GND EN VREF VOUT VPT FB INN | the six cells, with the loop-probe points as ports |
+| schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT and FB to INN |
+
+| pin | range | notes |
+|---|---|---|
+| VIN | 1.5 to 2.5 V | supply |
+| GND | 0 V | ground and substrate |
+| EN | low 0 to 0.3 V, high 1.08 V to VIN | trip point 0.65 to 0.85 V, about 40 mV of hysteresis |
+| VREF | 1.0 V | from a bandgap through 10 kOhm, draws no DC current |
+| VOUT | 1.2 V, 0 to 10 mA | 1.2 x VREF |
+
+## Results
+
+Every figure below comes from the schematic (junction areas from the PDK's device models and estimated wire loads on G, VOUT and N1), simulated by `signoff run signoff/schtill.toml` on this commit at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). No layout is drawn and no model exists yet, so no figure is from an extracted layout or from the model. Worst is the worst value over the corners and conditions of the row.
+
+RESULTS_TABLE
+
+Rows marked unmet are listed in signoff/pending with their figure and reason. The loop bench prints, for each of the 21 loads, the phase and gain margins at both probes, the unity-gain frequency, and the Q of the non-dominant pair where the fit finds a complex one.
+
+## Using it
+
+You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and control, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository and the project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
+
+```
+make sim     # the regulator at the typical corner: output, worst phase margin and its load, Iq
+make test    # pytest on the loop measurement code, then signoff run on every configuration in signoff/
+```
+
+`make test` is what CI runs (`.ci/run`, which installs the Python packages first). A whole `signoff run` takes about five minutes on eight cores.
+
+The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
+
+The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins. It is the loop bench's post step in sign-off.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
+- doc/design_notes.rst: each design failure met while building, with its cause and fix.
