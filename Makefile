@@ -11,11 +11,11 @@ all: test
 # Simulate the regulator at the typical corner
 sim:
 	@echo "== reg at tt"
-	@$(SIGNOFF) sim signoff/schtill.toml reg --corner tt | grep -E '^ *vout_v *='
+	@$(SIGNOFF) sim signoff/schtill.toml reg --corner tt | grep -o 'vout_v=[^,]*'
 	@echo "== loop at tt"
-	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -E '^ *pm_min_(deg|load_ua) *='
+	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -oE '(fb_)?pm_min_(deg|load_ua)=[^,]*'
 	@echo "== iq at tt"
-	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -E '^ *iq_ua *='
+	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -o 'iq_ua=[^,]*'
 
 # Run the unit tests, then sign-off on every configuration
 test: pytest signoff

@@ -119,6 +119,16 @@ Open
   within 2% at 10 kHz, but N1 follows it only to 0.96, and with the main loop
   crossing near 90 kHz the loop gain at 10 kHz is about 20 dB. Longer
   feedback-stage outputs (less conductance from G to GND) did not change it.
+- The re-enable from a partly discharged output overshoots to 1.359 V at
+  ss_cold and no load (1.21 V at tt). While EN is low N1 rests at its clamp,
+  which at ss_cold sits 0.4 V above the working point of stage 2 (0.2 V at
+  tt), and N1 slews down at about 0.15 V/us while VOUT rises from 0.9 V at
+  0.3 V/us. Two attempts did not help. Holding IN_C at GND in shutdown (an
+  NMOS switch on SHDN) gave 1.389 V, so the clamp diode's starting level is
+  not the cause here. A replica with a 160 kOhm source resistor, to bring
+  the clamp closer to the working point, gave the same 1.389 V and let the
+  clamp engage in regulation at 2.5 V (VOUT 1.10 V at tt), so neither was
+  kept.
 - The falling load edge overshoots by 230 mV at tt against 180 mV. G has to
   rise about 0.6 V within the 1 us edge, and the slope clamp and the
   feedback stage do not lift it fast enough. A 2 pF slope-clamp capacitor

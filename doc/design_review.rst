@@ -27,7 +27,8 @@ of this configuration unless the entry names another run.
        slope clamp alone still let VOUT reach 1.78 V (design notes).
      - startup bench at every corner and both loads. At tt the peak is
        1.219 V (no load) and 1.214 V (10 mA), settled in 8.5 and 9.5 us.
-       At ss_cold and no load the peak is 1.359 V, which is listed as unmet.
+       Every first enable stays below 1.24 V; the 1.359 V at ss_cold comes from
+       the re-enable case C1.
    * - R2
      - Cm into the mirror node X leaves N1 with only the stage-2 gate, and
        the Miller loop through Cm has right-half-plane poles at 6 to 30 MHz.
@@ -104,6 +105,5 @@ of this configuration unless the entry names another run.
        when the no-load output has fallen to about 0.8 V, and vout_peak_v
        includes that second peak.
      - startup bench at every corner. At tt the re-enable peaks at 1.210 V.
-       The N1 clamp keeps G near the pass device's threshold while N1 is at
-       its clamp, so the output rises at a limited rate without relying on
-       the slope clamp's diode.
+       At ss_cold it peaks at 1.359 V, which is listed as unmet; the design
+       notes give the cause and the two attempts so far.
