@@ -115,12 +115,19 @@ Loop measurement code
 Open
 ----
 
-- Supply rejection at 10 kHz is 19 dB at tt against 36 dB. G follows VIN to
-  within 2% at 10 kHz, but N1 follows it only to 0.96, and with the main loop
-  crossing near 90 kHz the loop gain at 10 kHz is about 20 dB. Longer
-  feedback-stage outputs (less conductance from G to GND) did not change it.
-- The re-enable from a partly discharged output overshoots to 1.359 V at
-  ss_cold and no load (1.21 V at tt). While EN is low N1 rests at its clamp,
+- Supply rejection at 10 kHz is 19 dB at tt against 36 dB. It follows the
+  main loop's gain at 10 kHz almost exactly (about 18 dB, with the FB probe
+  crossing near 80 kHz at 10 mA), which suggests that without the loop
+  the output would follow the supply nearly one to one at that frequency. In regulation G
+  follows VIN to 1.016 with a lag of 1.4 degrees, which leaves 2.9% of the
+  ripple across the pass device's gate (40 mS at 10 mA). Three changes at
+  the G node made no difference (19.2, 19.4 and 18.4 dB): longer outputs
+  in the feedback stage, the feedback stage's outputs disconnected, and a
+  short stage-2 sink. The cause is therefore the main loop's low bandwidth,
+  which the degenerated stages set for zero-load stability.
+- The re-enable from a partly discharged output overshoots to 1.331 V at
+  ss_cold and no load (1.20 V at tt); it was 1.359 V before the mirror was
+  enlarged. While EN is low N1 rests at its clamp,
   which at ss_cold sits 0.4 V above the working point of stage 2 (0.2 V at
   tt), and N1 slews down at about 0.15 V/us while VOUT rises from 0.9 V at
   0.3 V/us. Two attempts did not help. Holding IN_C at GND in shutdown (an
@@ -131,5 +138,17 @@ Open
   kept.
 - The falling load edge overshoots by 230 mV at tt against 180 mV. G has to
   rise about 0.6 V within the 1 us edge, and the slope clamp and the
-  feedback stage do not lift it fast enough. A 2 pF slope-clamp capacitor
-  cut it only to 221 mV and slowed start-up, so it was not kept.
+  feedback stage do not lift it fast enough. Two attempts were not kept. A
+  2 pF slope-clamp capacitor cut it only to 221 mV and slowed start-up. A
+  1:30 slope-clamp mirror slowed start-up so much that the output was not
+  yet in regulation 13.5 us after the enable edge at tt and ss_hot.
+
+Output spread over mismatch
+---------------------------
+
+The 4 uA that raise gm at X also raise the weight of the mirror and of the
+two balancing sinks in the offset. Their current mismatch reaches the input
+multiplied by gm at X over gm1 of the degenerated pair, about 16, and the
+output spread over 20 samples at tt was 29 mV (sigma). The mirror (now
+40/8 um) and the sinks (32/8 um) were made four times longer and wider,
+which cut the sigma at tt to 8.7 mV with no change in the loop margins.

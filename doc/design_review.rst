@@ -26,8 +26,8 @@ of this configuration unless the entry names another run.
        a PMOS that lifts G). The first cut adds a clamp on N1, because the
        slope clamp alone still let VOUT reach 1.78 V (design notes).
      - startup bench at every corner and both loads. At tt the peak is
-       1.219 V (no load) and 1.214 V (10 mA), settled in 8.5 and 9.5 us.
-       Every first enable stays below 1.24 V; the 1.359 V at ss_cold comes from
+       1.217 V (no load) and 1.214 V (10 mA), settled in 9.6 and 10.6 us.
+       Every first enable stays below 1.24 V; the 1.331 V at ss_cold comes from
        the re-enable case C1.
    * - R2
      - Cm into the mirror node X leaves N1 with only the stage-2 gate, and
@@ -36,9 +36,9 @@ of this configuration unless the entry names another run.
      - C_N1 from N1 to VIN. The first cut keeps C_N1 (8 pF) and also raises
        the mirror's gm at X with 4 uA per branch, so the Cm path stays
        capacitive past the main loop's crossing.
-     - loop bench, both probes, every corner. At tt the VPT probe reads 72
-       degrees at zero load and 58 degrees at 1 mA, and the FB probe 71 and
-       75 degrees. The reg run no longer rings.
+     - loop bench, both probes, every corner. At tt the VPT probe reads 78
+       degrees at zero load and 60 degrees at 1.13 mA, and the FB probe 72
+       and 75 degrees. The reg run no longer rings.
    * - R3
      - With the pass device saturated at 1.8 to 2.5 V, the inner pair has a Q
        of 6 to 11 at 1 mA and 10 mA.
@@ -47,8 +47,8 @@ of this configuration unless the entry names another run.
        passive 4 pF Miller capacitor across the pass device, because no
        fixed sizing of the feedback stage alone covered the pass device's gm
        from zero load to 10 mA (design notes).
-     - loop bench at all 21 loads. The least VPT margin is 57.7 degrees at
-       tt and 45.3 degrees at ff_cold, 2.5 V. The FB probe finds no complex
+     - loop bench at all 21 loads. The least VPT margin is 57.9 degrees at
+       tt (at 546 uA) and 45.3 degrees at ff_cold, 2.5 V. The FB probe finds no complex
        pair near its crossing, so no Q is printed.
    * - R4
      - An extractor that takes the first crossing and adds 180 degrees
@@ -65,7 +65,7 @@ of this configuration unless the entry names another run.
      - medium
      - Stage-1 tail 4 uA, Cm 4.5 pF, Rf 100 kOhm, stage 2 30 uA.
      - loop bench, FB probe. The crossing is now far lower than planned,
-       about 90 kHz at tt and 100 kHz at ff_hot, because the degenerated
+       96 kHz at tt and 114 kHz at ff_hot (zero load), because the degenerated
        stages were needed for zero-load stability. This costs supply
        rejection at 10 kHz (listed as unmet).
    * - R6
@@ -83,7 +83,7 @@ of this configuration unless the entry names another run.
      - Last exit from the band (0 if never left), a run that ends outside the
        band fails, and the bias current is read across the bias resistor.
      - bias_start reads 0 us and 0.71 to 1.38 uA at every corner. startup
-       reads 8.5 us at tt on a response that peaks 19 mV above its final
+       reads 9.6 us at tt on a response that peaks 17 mV above its final
        value.
    * - R8
      - A limit cycle can average to 1.200 V, and iq or psr can read well with
@@ -104,6 +104,6 @@ of this configuration unless the entry names another run.
      - The startup bench now drops EN at 25 us and raises it again at 30 us,
        when the no-load output has fallen to about 0.8 V, and vout_peak_v
        includes that second peak.
-     - startup bench at every corner. At tt the re-enable peaks at 1.210 V.
-       At ss_cold it peaks at 1.359 V, which is listed as unmet; the design
+     - startup bench at every corner. At tt the re-enable peaks at 1.200 V.
+       At ss_cold it peaks at 1.331 V, which is listed as unmet; the design
        notes give the cause and the two attempts so far.

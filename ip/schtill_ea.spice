@@ -12,10 +12,10 @@ xrsp sp tail GND rppd w=0.5u l=197u  ; 100 kOhm cuts gm1 to about 8 uS so that t
 xrsn sn tail GND rppd w=0.5u l=197u  ; matches xrsp; 0.1 V drop leaves the tail 0.2 V at ss, -40 C
 
 * stage 1 mirror load
-xldx X X VIN VIN sg13_hv_pmos w=10u l=2u  ; 5 uA with xbx, X near VIN - 0.7 V
-xld1 N1 X VIN VIN sg13_hv_pmos w=10u l=2u  ; matches xldx
-xbx X NB GND GND sg13_hv_nmos w=8u l=2u  ; 4 bias units raise gm at X, so the Cm path stays capacitive past the main loop's crossing
-xb1 N1 NB GND GND sg13_hv_nmos w=8u l=2u  ; balances xbx, so the pair sees no offset
+xldx X X VIN VIN sg13_hv_pmos w=40u l=8u  ; 5 uA with xbx; large, because its mismatch reaches the input times gm at X over gm1, about 16
+xld1 N1 X VIN VIN sg13_hv_pmos w=40u l=8u  ; matches xldx
+xbx X NB GND GND sg13_hv_nmos w=32u l=8u  ; about 4 uA raises gm at X, so the Cm path stays capacitive past the main loop's crossing; large for the same reason as xldx
+xb1 N1 NB GND GND sg13_hv_nmos w=32u l=8u  ; balances xbx, so the pair sees no offset
 
 * stage 2, degenerated
 xrs2 VIN s2 GND rppd w=0.5u l=39.4u  ; 20 kOhm lowers gm2 with the same reason as xrsp

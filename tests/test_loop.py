@@ -262,11 +262,13 @@ def test_worst_crossing_in_either_order(tmp_path, name, ratio, kind, position, d
     assert getattr(result.fb, kind) == pytest.approx(measured[position])
 
 
+@pytest.mark.parametrize("probe", ["vpt", "fb"])
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
-def test_worst_load_in_either_order(tmp_path, order):
+def test_worst_load_in_either_order(tmp_path, probe, order):
     steady = 1 / (s + 1e-3) * pair(4, 0.8)
     shaky = 1 / (s + 1e-3) * pair(2, 1.5)
-    ratios = [(shaky, steady), (steady, steady), (steady, steady)]
+    first = (shaky, steady) if probe == "vpt" else (steady, shaky)
+    ratios = [first, (steady, steady), (steady, steady)]
     if order == "worst last":
         ratios.reverse()
     write_case(tmp_path, ratios, loads=[0.0, 1e-5, 1e-2])
@@ -274,30 +276,14 @@ def test_worst_load_in_either_order(tmp_path, order):
     result = run_cli(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
+    prefix = "" if probe == "vpt" else "fb_"
+    other = "fb_" if probe == "vpt" else ""
     shaky_pm = reference_of(shaky)[0][-1][1]
-    report(f"{order}: pm_min_deg {found['pm_min_deg']} at {found['pm_min_load_ua']} uA")
-    assert found["pm_min_deg"] == pytest.approx(shaky_pm, abs=0.1)
-    assert found["pm_min_load_ua"] == (0.0 if order == "worst first" else 10000.0)
-    assert found["vpt_pm_deg_01"] > found["pm_min_deg"] + 10
-
-
-@pytest.mark.parametrize("order", ["worst first", "worst last"])
-def test_worst_fb_load_in_either_order(tmp_path, order):
-    steady = 1 / (s + 1e-3) * pair(4, 0.8)
-    shaky = 1 / (s + 1e-3) * pair(2, 1.5)
-    ratios = [(steady, shaky), (steady, steady), (steady, steady)]
-    if order == "worst last":
-        ratios.reverse()
-    write_case(tmp_path, ratios, loads=[0.0, 1e-5, 1e-2])
-
-    result = run_cli(tmp_path)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    shaky_pm = reference_of(shaky)[0][-1][1]
-    report(f"{order}: fb_pm_min_deg {found['fb_pm_min_deg']} at {found['fb_pm_min_load_ua']} uA")
-    assert found["fb_pm_min_deg"] == pytest.approx(shaky_pm, abs=0.1)
-    assert found["fb_pm_min_load_ua"] == (0.0 if order == "worst first" else 10000.0)
-    assert found["pm_min_deg"] > found["fb_pm_min_deg"] + 10
+    report(f"{probe}, {order}: {prefix}pm_min_deg {found[prefix + 'pm_min_deg']} at {found[prefix + 'pm_min_load_ua']} uA")
+    assert found[prefix + "pm_min_deg"] == pytest.approx(shaky_pm, abs=0.1)
+    assert found[prefix + "pm_min_load_ua"] == (0.0 if order == "worst first" else 10000.0)
+    assert found[f"{probe}_pm_deg_01"] > found[prefix + "pm_min_deg"] + 10
+    assert found[other + "pm_min_deg"] > found[prefix + "pm_min_deg"] + 10
 
 
 # Command line

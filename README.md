@@ -43,24 +43,24 @@ Every figure below comes from the schematic (junction areas from the PDK's devic
 
 | row | figure | limit | worst value | where | status |
 |---|---|---|---|---|---|
-| regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.2012 to 1.2013 V | tt | met |
-| regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1994 to 1.2046 V | all corners | met |
-| 1 | lowest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at least 1.164 V | 1.197 V | ss_hot, 1.5 V | met |
-| 1 | highest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at most 1.236 V | 1.2065 V | ff_hot, 2.5 V | met |
-| 1 | lowest output over 20 mismatch samples | at least 1.164 V | 1.1441 V | ss_hot, 1.5 V, sample 6 | unmet |
-| 1 | highest output over 20 mismatch samples | at most 1.236 V | 1.2829 V | ss_hot, 2.5 V, sample 7 | unmet |
-| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 45.26 deg | ff_cold | met |
-| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 291.9 mV (230 mV at tt) | ss_hot, falling edge | unmet |
-| 3 | settling to 1% after each edge | at most 10 us | 9.48 us | ss_cold | met |
-| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5 to 2.5 V | at least 36 dB | 16.4 dB (18.5 dB at tt) | ss_hot, 1.5 V | unmet |
-| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 13.8 us | ss_hot, 10 mA | met |
-| 5 | start-up peak, first enable and re-enable from 0.8 V | at most 1.32 V | 1.359 V (1.219 V at tt) | ss_cold, no load, re-enable | unmet |
+| regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.1995 V | tt | met |
+| regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1983 to 1.2011 V | all corners | met |
+| 1 | lowest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at least 1.164 V | 1.1971 V | ss_hot, 1.5 V | met |
+| 1 | highest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at most 1.236 V | 1.2016 V | ff_hot, 2.5 V | met |
+| 1 | lowest output over 20 mismatch samples | at least 1.164 V | 1.1818 V | ss_hot, 1.5 V, sample 6 | met |
+| 1 | highest output over 20 mismatch samples | at most 1.236 V | 1.2251 V | ss_hot, 2.5 V, sample 7 | met |
+| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 45.3 deg | ff_cold | met |
+| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 293 mV (233 mV at tt) | ss_hot, falling edge | unmet |
+| 3 | settling to 1% after each edge | at most 10 us | 9.75 us | ss_cold | met |
+| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5 to 2.5 V | at least 36 dB | 16.4 dB (18.6 dB at tt) | ss_hot, 1.5 V | unmet |
+| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 15.1 us | ss_hot, 10 mA | met |
+| 5 | start-up peak, first enable and re-enable from 0.8 V | at most 1.32 V | 1.331 V (1.217 V at tt) | ss_cold, no load, re-enable | unmet |
 | bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | met |
 | bias | bias reference current | at least 0.5 uA | 0.711 uA | ss_cold | met |
-| 6 | quiescent current at no load | at most 120 uA | 35.1 uA | tt | met |
+| 6 | quiescent current at no load | at most 120 uA | 37.0 uA | tt | met |
 | 7 | model's phase margin against the transistors' at 1 mA | at most 6 deg | not built | | unmet |
-| stretch | supply rejection at 1 MHz | at least 20 dB | 3.47 dB | ss_hot, 1.5 V | unmet, gates nothing |
-| own | phase margin of the main loop at the FB probe | at least 45 deg | 63.3 deg | ff_hot | met |
+| stretch | supply rejection at 1 MHz | at least 20 dB | 3.49 dB | ss_hot, 1.5 V | unmet, gates nothing |
+| own | phase margin of the main loop at the FB probe | at least 45 deg | 62.6 deg | ff_hot | met |
 
 Rows marked unmet are listed in signoff/pending with their figure and reason. The loop bench prints, for each of the 21 loads, the phase and gain margins at both probes, the unity-gain frequency, and the Q of the non-dominant pair where the fit finds a complex one.
 
