@@ -134,8 +134,11 @@ Open
   NMOS switch on SHDN) gave 1.389 V, so the clamp diode's starting level is
   not the cause here. A replica with a 160 kOhm source resistor, to bring
   the clamp closer to the working point, gave the same 1.389 V and let the
-  clamp engage in regulation at 2.5 V (VOUT 1.10 V at tt), so neither was
-  kept.
+  clamp engage in regulation at 2.5 V (VOUT 1.10 V at tt). A narrower
+  replica (3 and 2 um in place of 4 um) left the peak at 1.331 and 1.330 V.
+  None of the three was kept. The slope clamp's dead zone is the likely
+  lever: its diode needs about 0.7 V at ss_cold before it conducts, so it
+  acts only after VOUT has risen by that much from any starting level.
 - The falling load edge overshoots by 230 mV at tt against 180 mV. G has to
   rise about 0.6 V within the 1 us edge, and the slope clamp and the
   feedback stage do not lift it fast enough. Two attempts were not kept. A
