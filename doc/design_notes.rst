@@ -124,7 +124,13 @@ Open
   the G node made no difference (19.2, 19.4 and 18.4 dB): longer outputs
   in the feedback stage, the feedback stage's outputs disconnected, and a
   short stage-2 sink. The cause is therefore the main loop's low bandwidth,
-  which the degenerated stages set for zero-load stability.
+  which the degenerated stages set for zero-load stability. A faster main
+  loop was tried on a copy: 25 kOhm in the pair's sources and Cm 4 pF gave
+  31.0 dB at 10 kHz (2.0 V), but the FB probe's margin at zero load fell to
+  9 degrees, and 22.6 degrees with a 40 uA divider as a minimum load. It was
+  not kept. Rejection at 10 kHz needs a main loop near 1 MHz that stays
+  stable at zero load, for example with stage currents that follow the
+  load.
 - The re-enable from a partly discharged output overshoots to 1.331 V at
   ss_cold and no load (1.20 V at tt); it was 1.359 V before the mirror was
   enlarged. While EN is low N1 rests at its clamp,
