@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it
-and who worked concrete cases through it by hand and with a small-signal
-model. The table keeps each fault that they showed, the fix that the plan
-took, and the test or run that covers it with its result now. Results are
-from the schematic (no layout is drawn yet) in the first whole ``signoff run``
-of this configuration unless the entry names another run.
+Before design work, concrete cases were worked through the plan by hand and
+with a small-signal model (no SPICE was run then). The table keeps each fault
+that was shown, the fix that the plan took, and the test or run that covers
+it with its result now. Results are from the schematic (no layout is drawn
+yet) in the whole ``signoff run`` of this configuration unless the entry
+names another run.
 
 .. list-table::
    :header-rows: 1
