@@ -30,7 +30,7 @@ xclamp GND r2 N1 VIN sg13_hv_pmos w=4u l=2u  ; sinks the stage-1 current once N1
 
 * shutdown pull-up of the pass gate
 xshp shdnb SHDN VIN VIN sg13_hv_pmos w=1u l=0.45u  ; local inverter, no static current
-xshn shdnb SHDN GND GND sg13_hv_nmos w=1u l=0.45u
+xshn shdnb SHDN GND GND sg13_hv_nmos w=1u l=0.45u  ; minimum, drives one gate
 xpull G shdnb VIN VIN sg13_hv_pmos w=4u l=0.45u  ; holds G at VIN while SHDN is high
 
 .ends schtill_ea
