@@ -1,26 +1,29 @@
 * schtill error amplifier
 
-.subckt schtill_ea VIN GND INP INN X N1 G NB SHDN
+.subckt schtill_ea VIN GND INP INN X N1 G NB SHDN ISNS
+
+* load-tracking bias
+xsd ISNS ISNS GND GND sg13_hv_nmos w=16u l=1u ng=8  ; 8 units, takes the sense current of 17 nA to 25 uA
+xtrk tail ISNS GND GND sg13_hv_nmos w=4u l=1u ng=2  ; 2 of 8 units, about 4 uA more tail at 10 mA
+xtrx X ISNS GND GND sg13_hv_nmos w=2u l=1u  ; 1 of 8 units, raises gm at X with the tail
+xtr1 N1 ISNS GND GND sg13_hv_nmos w=2u l=1u  ; balances xtrx
 
 * stage 1 tail
-xtail tail NB GND GND sg13_hv_nmos w=4u l=2u  ; 2 bias units, 2 uA; long channel stays saturated at 0.2 V
+xtail tail NB GND GND sg13_hv_nmos w=2u l=4u  ; half a bias unit, so gm1 is about 7 uS at zero load
 
-* stage 1 pair, degenerated
-xinp X INP sp GND sg13_hv_nmos w=20u l=2u ng=4  ; VREF side; large area for about 1 mV input offset sigma
-xinn N1 INN sn GND sg13_hv_nmos w=20u l=2u ng=4  ; FB side, so FB rising pulls N1 down
-xrsp sp tail GND rppd w=0.5u l=197u  ; 100 kOhm cuts gm1 to about 8 uS so that the main loop stays below the inner loop at zero load
-xrsn sn tail GND rppd w=0.5u l=197u  ; matches xrsp; 0.1 V drop leaves the tail 0.2 V at ss, -40 C
+* stage 1 pair
+xinp X INP tail GND sg13_hv_nmos w=20u l=2u ng=4  ; VREF side; large area for about 1 mV input offset sigma
+xinn N1 INN tail GND sg13_hv_nmos w=20u l=2u ng=4  ; FB side, so FB rising pulls N1 down
 
 * stage 1 mirror load
-xldx X X VIN VIN sg13_hv_pmos w=40u l=8u  ; 5 uA with xbx; large, because its mismatch reaches the input times gm at X over gm1, about 16
+xldx X X VIN VIN sg13_hv_pmos w=40u l=8u  ; large, because its mismatch reaches the input times gm at X over gm1
 xld1 N1 X VIN VIN sg13_hv_pmos w=40u l=8u  ; matches xldx
-xbx X NB GND GND sg13_hv_nmos w=32u l=8u  ; about 4 uA raises gm at X, so the Cm path stays capacitive past the main loop's crossing; large for the same reason as xldx
+xbx X NB GND GND sg13_hv_nmos w=32u l=8u  ; about 4 uA raises gm at X, so the Cm path stays capacitive past the main loop's crossing
 xb1 N1 NB GND GND sg13_hv_nmos w=32u l=8u  ; balances xbx, so the pair sees no offset
 
-* stage 2, degenerated
-xrs2 VIN s2 GND rppd w=0.5u l=39.4u  ; 20 kOhm lowers gm2 with the same reason as xrsp
-xcs G N1 s2 VIN sg13_hv_pmos w=24u l=2u  ; wide so that N1 keeps range at ss, -40 C and 1.5 V
-xsink G NB GND GND sg13_hv_nmos w=8u l=2u  ; 4 bias units, 4 uA
+* stage 2
+xcs G N1 VIN VIN sg13_hv_pmos w=48u l=2u ng=4  ; 20 uA at about the mirror's Vsg, so N1 sits near X
+xsink G NB GND GND sg13_hv_nmos w=40u l=2u ng=4  ; 20 bias units, moves the stage-2 pole pair above the main loop's crossing
 
 * N1 clamp near the point where stage 2 turns off
 xrep1 r1 r1 VIN VIN sg13_hv_pmos w=4u l=2u  ; stage-2 replica near its current density, so the clamp sits about 0.15 V above the working point
