@@ -32,3 +32,18 @@ signoff:
 
 clean:
 	rm -rf build spec
+
+# Draw the core cells from the kit's PCells
+GDS_DIR ?= build/gds
+
+.PHONY: gds
+gds:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must hold ihp-sg13g2"; exit 1; }
+	GDS_DIR=$(GDS_DIR) $(PYTHON) layout/draw_core.py
+
+# Measure LU.b and the wide-line spacing rules on the core cells
+CORE_CELLS := schtill_ea schtill_ccfb schtill_comp schtill_pass
+
+.PHONY: rules
+rules: gds
+	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
