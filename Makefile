@@ -17,13 +17,13 @@ sim:
 	@echo "== iq at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -o 'iq_ua=[^,]*'
 
-# Run the unit tests, then sign-off on every configuration
-test: pytest signoff
+# Run the unit tests, draw the core, measure its rules, then sign-off on every configuration
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
