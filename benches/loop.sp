@@ -13,7 +13,9 @@ ren ensrc en 1k
 .include ../ip/schtill_core.spice
 xcore vin 0 en vref vout vpt fb inn schtill_core
 xcload vout 0 cap_cmim w=258.2u l=258.2u
-iload vout 0 {iload}
+* The load fades out below 0.8 V, so that the operating point cannot settle with
+* VOUT low; at 1.2 V it draws iload within 1e-6 and adds under 0.2 uS.
+bload vout 0 i={iload}*0.5*(1 + tanh((v(vout) - 0.8)/0.05))
 
 * Tian probes, a series source and an injected current each
 vtian_vpt vpt vout dc 0 ac {acv_vpt}

@@ -20,6 +20,9 @@ FIT_SPAN = 30.0
 FIT_RMS_LIMIT_DB = 1.0
 NEPER_DB = 20.0 / math.log(10.0)
 FIT_FLOOR_DB = -30.0
+RIPPLE_HZ = 1e4
+FULL_LOAD = 10e-3
+DC_PHASE_LIMIT_DEG = 10.0
 
 VECTOR = re.compile(r"^([a-z][a-z0-9_]*)\.([vi])\((.+)\)$", re.IGNORECASE)
 PROBE_FILE = re.compile(r"^tian_(vpt|fb)_(\d+)\.dat$")
@@ -73,6 +76,10 @@ class LoadResult:
     fb: Margins
     pair: PairFit
     pair_note: str
+    gain_10k_db: float
+    gain_first_db: float
+    phase_first_deg: float
+    first_hz: float
 
 
 def read_text(path):
@@ -305,6 +312,14 @@ def margins(frequency, ratio, path):
     return Margins(gain_crossings, phase_crossings, ugf)
 
 
+def gain_at(frequency, ratio, target, path):
+    # Interpolate the gain over log frequency, inside the sweep only
+    if not frequency[0] <= target <= frequency[-1]:
+        raise LoopError(f"{path}: the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses {target:.4g} Hz")
+    magnitude = 20.0 * np.log10(np.maximum(abs(ratio), 1e-300))
+    return float(np.interp(math.log(target), np.log(frequency), magnitude))
+
+
 def pair_model(parameters, s):
     gain, dominant, zero, pole, natural, q = parameters
     gain, dominant, natural, q = np.exp([gain, dominant, natural, q])
@@ -399,7 +414,9 @@ def analyse(directory, expected_loads=None):
             ratio = return_ratio(table)
             found[probe] = margins(table.frequency, ratio, table.path)
         pair, note = fit_pair(table.frequency, ratio, found["fb"].ugf)
-        results.append(LoadResult(index, load, found["vpt"], found["fb"], pair, note))
+        gain_10k = gain_at(table.frequency, ratio, RIPPLE_HZ, table.path)
+        first = (table.frequency[0], 20.0 * math.log10(max(abs(ratio[0]), 1e-300)), math.degrees(np.angle(ratio[0])))
+        results.append(LoadResult(index, load, found["vpt"], found["fb"], pair, note, gain_10k, first[1], first[2], first[0]))
     return results
 
 
@@ -423,6 +440,7 @@ def figure_lines(results):
         f"fb_pm_min_deg = {worst_fb.fb.pm:.2f}",
         f"fb_pm_min_load_ua = {number(worst_fb.load * 1e6)}",
     ]
+    lines += full_load_lines(results[-1])
     for result in results:
         kk = f"{result.index:02d}"
         lines.append(f"load_ua_{kk} = {number(result.load * 1e6)}")
@@ -439,6 +457,27 @@ def figure_lines(results):
         else:
             lines.append(f"fb_q_{kk} = {number(result.pair.q, 3)}")
             lines.append(f"fb_fq_mhz_{kk} = {number(result.pair.frequency / 1e6)}")
+        lines.append(f"fb_gain_10k_db_{kk} = {result.gain_10k_db:.2f}")
+    return lines
+
+
+def full_load_lines(result):
+    # Report the main loop at the heaviest load, which must be the full 10 mA
+    if abs(result.load / FULL_LOAD - 1.0) > 0.01:
+        return [f"fb full load: the heaviest load is {number(result.load * 1e6)} uA, not 10 mA, so the 10 mA figures are left out"]
+    lines = [
+        f"fb_ugf_10ma_mhz = {number(result.fb.ugf / 1e6)}",
+        f"fb_gain_10k_10ma_db = {result.gain_10k_db:.2f}",
+    ]
+
+    # Take the first point as DC only where its phase is still flat
+    if abs(result.phase_first_deg) > DC_PHASE_LIMIT_DEG:
+        lines.append(
+            f"fb full load: the phase at {result.first_hz:.4g} Hz is {result.phase_first_deg:.1f} deg, "
+            "so the sweep starts above the dominant pole and the DC gain is left out"
+        )
+    else:
+        lines.append(f"fb_dc_gain_10ma_db = {result.gain_first_db:.2f}")
     return lines
 
 

@@ -301,8 +301,9 @@ def test_command_line_output(tmp_path):
     for kk in ("00", "01"):
         names += [f"load_ua_{kk}"]
         names += [f"{probe}_{figure}_{kk}" for probe in loop.PROBES for figure in ("pm_deg", "gm_db", "ugf_mhz")]
-        names += [f"fb_q_{kk}", f"fb_fq_mhz_{kk}"]
+        names += [f"fb_q_{kk}", f"fb_fq_mhz_{kk}", f"fb_gain_10k_db_{kk}"]
     assert sorted(found) == sorted(names)
+    assert "the heaviest load is 1000 uA, not 10 mA" in result.stdout
 
     frequency, loads, ratios = cases.good_case()
     for index, (vpt, fb) in enumerate(ratios):
@@ -341,6 +342,35 @@ def test_bench_mode_reads_signoff_dir(tmp_path):
     assert all(f"fb_q_{kk:02d}" in found for kk in range(21))
     assert found["load_ua_20"] == 10000
     assert found["pm_min_load_ua"] == 10000
+
+
+# Main loop figures at 10 mA
+def full_load_case(tmp_path, ratio, frequency=SWEEP):
+    write_case(tmp_path, [(ratio, ratio), (ratio, 2 * ratio)], loads=[0.0, 10e-3], frequency=frequency)
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    return result, figures(result.stdout)
+
+
+def test_full_load_figures(tmp_path):
+    # 60 dB to a pole at 10 kHz, then a pair at 3 MHz: -3 dB plus 6 dB at 10 kHz
+    ratio = 1000 / (1 + s / 0.01) * pair(3, 0.7)
+    result, found = full_load_case(tmp_path, ratio, frequency=cases.sweep(10, 1e9, 40))
+    gain, _ = reference(lambda frequency: 2 * cases.respond(ratio, frequency), start=10)
+    report(f"full load: UGF {found['fb_ugf_10ma_mhz']} MHz, {found['fb_gain_10k_10ma_db']} dB at 10 kHz")
+    assert found["fb_ugf_10ma_mhz"] == pytest.approx(gain[-1][0] / 1e6, rel=2e-3)
+    assert found["fb_gain_10k_10ma_db"] == pytest.approx(20 * math.log10(2000 / math.sqrt(2)), abs=0.05)
+    assert found["fb_dc_gain_10ma_db"] == pytest.approx(20 * math.log10(2000), abs=0.05)
+    assert found["fb_gain_10k_db_00"] == pytest.approx(20 * math.log10(1000 / math.sqrt(2)), abs=0.05)
+
+
+def test_dc_gain_needs_a_flat_start(tmp_path):
+    # A pole at 100 Hz leaves the phase at 1 kHz far from DC
+    ratio = 1e5 / (1 + s / 1e-4) * pair(3, 0.7)
+    result, found = full_load_case(tmp_path, ratio)
+    assert "fb_dc_gain_10ma_db" not in found
+    assert "so the sweep starts above the dominant pole" in result.stdout
+    assert "fb_gain_10k_10ma_db" in found
 
 
 # Broken inputs
