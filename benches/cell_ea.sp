@@ -16,7 +16,7 @@ cin drive inp 1
 vdrive drive 0 dc 0 ac 1
 
 .include ../ip/schtill_ea.spice
-xdut vin 0 inp inn x n1 g nb shdn isns schtill_ea
+xdut vin 0 inp inn x n1 n1s g nb shdn isns schtill_ea
 
 .control
 ac dec 1 1 1

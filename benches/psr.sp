@@ -42,8 +42,15 @@ meas ac gain_1m find vdb(vout) at=1meg
 meas ac gain_open_10k find vdb(vouto) at=10k
 let psr_10k_db = -gain_10k
 let psr_1m_db = -gain_1m
-let psr_open_10k_db = -gain_open_10k
-print psr_10k_db psr_1m_db psr_open_10k_db
+print psr_10k_db psr_1m_db
+
+* report the open-loop figure only where the broken copy found its regulating state
+if (vouto_dc lt 1.164) or (vouto_dc gt 1.236)
+  echo "open-loop copy: VOUT is outside 1.164 to 1.236 V at its operating point, so psr_open_10k_db is left out"
+else
+  let psr_open_10k_db = -gain_open_10k
+  print psr_open_10k_db
+end
 .endc
 
 .end

@@ -9,9 +9,4 @@ xcomp VIN VOUT X N1 N1S IN_N IN_P IN_C G schtill_comp
 xpass VIN G VPT ISNS schtill_pass
 xdiv VOUT FB GND schtill_div
 
-* estimated wire loads
-xwg G GND cparasitic c=150f  ; pass gate bus across the pass array
-xwo VOUT GND cparasitic c=300f  ; output bus
-xwn N1 GND cparasitic c=30f  ; N1 from stage 1 to stage 2
-
 .ends schtill_core

@@ -14,11 +14,12 @@ if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
 # Device sizes as in the schematics: PCell, total width, length, fingers drawn, PCells it is split into
 SIZES = {
     # schtill_comp, drawn in 1 pF units of 25.8 um
-    "comp.xcm": ("cmim", "73u", "73u", 1, 8),
-    "comp.xcn1": ("cmim", "73u", "73u", 1, 8),
-    "comp.xcfn": ("cmim", "25.8u", "25.8u", 1, 1),
-    "comp.xcfp": ("cmim", "25.8u", "25.8u", 1, 1),
-    "comp.xcc": ("cmim", "51.6u", "51.6u", 1, 4),
+    "comp.xcm": ("cmim", "51.6u", "51.6u", 1, 4),
+    "comp.xcn1": ("cmim", "44.7u", "44.7u", 1, 3),
+    "comp.xcn1b": ("cmim", "57.7u", "57.7u", 1, 5),
+    "comp.xcfn": ("cmim", "36.5u", "36.5u", 1, 2),
+    "comp.xcfp": ("cmim", "36.5u", "36.5u", 1, 2),
+    "comp.xcc": ("cmim", "81.6u", "81.6u", 1, 10),
     "comp.xcsc": ("cmim", "25.8u", "25.8u", 1, 1),
     # schtill_ccfb
     "ccfb.xbn": ("pmosHV", "8u", "2u", 1, 1),
@@ -33,8 +34,8 @@ SIZES = {
     "ccfb.xcl": ("pmosHV", "10u", "0.45u", 2, 1),
     "ccfb.rf": ("rppd", "0.5u", "197u", 4, 1),  # four straight pieces in series
     # schtill_pass
-    "pass.xpass": ("pmosHV", "1200u", "0.45u", 120, 2),  # two halves around the sense device
-    "pass.xsense": ("pmosHV", "2u", "0.45u", 1, 1),
+    "pass.xpass": ("pmosHV", "1800u", "0.45u", 180, 2),  # two halves around the sense device
+    "pass.xsense": ("pmosHV", "3u", "0.45u", 1, 1),
     # schtill_ea
     "ea.xsd": ("nmosHV", "16u", "1u", 8, 1),
     "ea.xtrk": ("nmosHV", "4u", "1u", 2, 1),
@@ -56,6 +57,11 @@ SIZES = {
     "ea.xshp": ("pmosHV", "1u", "0.45u", 1, 1),
     "ea.xshn": ("nmosHV", "1u", "0.45u", 1, 1),
     "ea.xpull": ("pmosHV", "4u", "0.45u", 1, 1),
+    "ea.xcsw": ("nmosHV", "20u", "0.5u", 2, 1),
+    "ea.xrsw": ("rppd", "0.5u", "380u", 16, 1),  # sixteen straight pieces in series
+    "ea.xswp": ("pmosHV", "5u", "8u", 1, 1),
+    "ea.xswn": ("nmosHV", "4u", "1u", 2, 1),
+    "ea.xswd": ("nmosHV", "0.5u", "0.5u", 1, 1),
 }
 
 LAYERS = {
@@ -193,7 +199,7 @@ class Drawing:
 
         # Give a wide device a column of each net every few fingers
         period = 2 * every
-        for start in range(0, len(stripes) - every, period):
+        for start in range(0, len(stripes) - every - 1, period):
             if start:
                 self.terminal(source, stripes[start], -0.45 - bus / 2, 1, size)
             self.terminal(gate, stripes[start + every // 2] + 0.415, top + 0.48, 1)
@@ -318,7 +324,8 @@ def draw_row(drawing, groups, x=0.0):
 def draw_comp(layout):
     drawing = Drawing(layout, "schtill_comp")
     capacitors = [("comp.xcm", "X", "VOUT"), ("comp.xcc", "G", "VOUT"), ("comp.xcfn", "IN_N", "VOUT"),
-                  ("comp.xcfp", "IN_P", "VOUT"), ("comp.xcsc", "IN_C", "VOUT"), ("comp.xcn1", "N1", "VIN")]
+                  ("comp.xcfp", "IN_P", "VOUT"), ("comp.xcsc", "IN_C", "VOUT"), ("comp.xcn1", "N1", "VIN"),
+                  ("comp.xcn1b", "N1S", "VIN")]
 
     # Check that each capacitor is a whole number of units
     units = []
@@ -412,14 +419,15 @@ def centroid(first, second, rail):
 
 def draw_ea(layout):
     drawing = Drawing(layout, "schtill_ea")
-    ports = ["VIN", "GND", "INP", "INN", "X", "N1", "G", "NB", "SHDN", "ISNS"]
+    ports = ["VIN", "GND", "INP", "INN", "X", "N1", "N1S", "G", "NB", "SHDN", "ISNS"]
 
     # PMOS row with its tracks above
     upper = Drawing(layout, "schtill_ea_pmos")
     draw_row(upper, [
         ("p", [*centroid(("ea.xldx", "X", "X", "VIN"), ("ea.xld1", "N1", "X", "VIN"), "VIN"),
                ("ea.xcs", "G", "N1", "VIN"), ("ea.xrep1", "r1", "r1", "VIN"), ("ea.xrep2", "r2", "r2", "r1"),
-               ("ea.xclamp", "GND", "r2", "N1"), ("ea.xshp", "shdnb", "SHDN", "VIN"), ("ea.xpull", "G", "shdnb", "VIN")]),
+               ("ea.xclamp", "GND", "r2", "N1"), ("ea.xshp", "shdnb", "SHDN", "VIN"), ("ea.xpull", "G", "shdnb", "VIN"),
+               ("ea.xswp", "sw", "X", "VIN")]),
     ])
     upper_tracks = upper.route([])
     drawing.cell.insert(pya.DCellInstArray(upper.cell.cell_index(), pya.DTrans()))
@@ -431,7 +439,9 @@ def draw_ea(layout):
                *centroid(("ea.xbx", "X", "NB", "GND"), ("ea.xb1", "N1", "NB", "GND"), "GND"),
                ("ea.xtail", "tail", "NB", "GND"), ("ea.xsd", "ISNS", "ISNS", "GND"), ("ea.xtrk", "tail", "ISNS", "GND"),
                ("ea.xtrx", "X", "ISNS", "GND"), ("ea.xtr1", "N1", "ISNS", "GND"), ("ea.xsink", "G", "NB", "GND"),
-               ("ea.xrepb", "r2", "NB", "GND"), ("ea.xshn", "shdnb", "SHDN", "GND")]),
+               ("ea.xrepb", "r2", "NB", "GND"), ("ea.xshn", "shdnb", "SHDN", "GND"),
+               ("ea.xcsw", "N1S", "sw", "N1"), ("ea.xswn", "sw", "ISNS", "GND"), ("ea.xswd", "sw", "SHDN", "GND")]),
+        ("r", [("ea.xrsw", "N1S", "N1")]),
     ])
     lower_tracks = lower.route([])
     shift = upper.cell.dbbox().bottom - ROW_GAP + lower.cell.dbbox().bottom
