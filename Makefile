@@ -47,3 +47,13 @@ CORE_CELLS := schtill_ea schtill_ccfb schtill_comp schtill_pass
 .PHONY: rules
 rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
+
+# Run the regulator's benches at the crossings outside the specification's corners (not in CI)
+CROSSING_BENCHES := reg bias_start psr step light_step startup loop
+
+.PHONY: crossings
+crossings: gds
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at the crossings"; \
+		$(SIGNOFF) sim crossings/schtill_crossings.toml $$bench || status=1; \
+	done; exit $$status

@@ -1,13 +1,17 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause
-and the fix or the reason that it stays open. Figures come from scratch
-ngspice runs of the schematic at the typical corner unless the entry names
-another corner or a run of ``signoff``.
+Each entry is a failure met while schtill was built, with its cause and the
+fix or the reason that it stays open. The first part covers the first cut,
+the second part the load-tracking bias and the drawn core. Figures come from
+scratch ngspice runs of the schematic unless the entry names a run of
+``signoff`` or the extracted cells.
+
+First cut
+---------
 
 Loop margins at the VPT probe with the planned sizes
-----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the first estimates (Cm 4.5 pF, C_N1 5 pF, Cf 2 x 1 pF, Rf 100 kOhm,
 a 30 uA stage 2) the return ratio at the VPT probe crossed 0 dB between
@@ -29,7 +33,7 @@ feedback stage now runs its half-cells at 2 uA with 1:1 outputs, with
 Cf 1 pF and Rf 100 kOhm.
 
 Main path over the inner loop at zero load
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With Cc in place, zero load and 10 uA still failed. The main path (stage 1,
 C_N1, stage 2) and the inner loop cancel near 150 to 400 kHz, which leaves a
@@ -45,7 +49,7 @@ it held the source of stage 2 0.3 V below VIN, so G could not rise far enough
 to shut the pass device off, and VOUT sat at 1.37 V and 2.47 V.
 
 Main loop ringing that the VPT probe did not show
---------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench then read 57.7 degrees at the VPT probe, but the FB probe gave
 5 to 18 degrees at a 160 kHz crossing, and the reg run rang with a 6 us
@@ -60,7 +64,7 @@ FB probe's worst margin as a row of its own (main_loop_phase_margin), because
 the locked row reads the VPT probe only.
 
 Start-up overshoot from a railed N1
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the enable edge FB is below VREF, stage 1 is steered and N1 rails at VIN.
 With a main loop this slow, N1 needs about 4 us to come back, and VOUT rose to
@@ -70,7 +74,7 @@ current once N1 passes a replica of the point where stage 2 turns off. The
 no-load start-up now peaks at 1.219 V and settles in 8.5 us.
 
 Operating point in shutdown
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With EN low the operating point did not converge, because the feedback stage,
 the slope clamp and the pair's tail float. ngspice fell back to a transient
@@ -80,7 +84,7 @@ failed with 'timestep too small'. The sign-off options now add rshunt=1e12
 (1 pA at 1 V on every node) and raise itl1 and itl2.
 
 Bias block
-----------
+~~~~~~~~~~
 
 - A self-contained EN leaker put the trip point out of range. In the 0.6 to
   0.9 V window the input NMOS is in moderate inversion, so its trip moves 60
@@ -99,7 +103,7 @@ Bias block
   bench now sets exactly 0.
 
 Loop measurement code
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 - Straight-line interpolation between sweep points misplaced the crossings
   next to a Q = 4 resonance by 1.3 degrees at 40 points a decade. A cubic
@@ -112,8 +116,8 @@ Loop measurement code
 - wrdata's nine digits make T inaccurate below about 1e-4, so the tests
   compare T only above 1e-3.
 
-Open
-----
+Left open by the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Supply rejection at 10 kHz is 19 dB at tt against 36 dB. It follows the
   main loop's gain at 10 kHz almost exactly (about 18 dB, with the FB probe
@@ -153,7 +157,7 @@ Open
   yet in regulation 13.5 us after the enable edge at tt and ss_hot.
 
 Output spread over mismatch
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The 4 uA that raise gm at X also raise the weight of the mirror and of the
 two balancing sinks in the offset. Their current mismatch reaches the input
@@ -161,3 +165,161 @@ multiplied by gm at X over gm1 of the degenerated pair, about 16, and the
 output spread over 20 samples at tt was 29 mV (sigma). The mirror (now
 40/8 um) and the sinks (32/8 um) were made four times longer and wider,
 which cut the sigma at tt to 8.7 mV with no change in the loop margins.
+
+Load-tracking bias and the drawn core
+-------------------------------------
+
+A stronger stage 2 brings the zero-load notch back
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first attempt followed the plan. Stage 2 ran at 20 uA without
+degeneration, a 1:600 sense device fed 2 of 8 units into the stage-1 tail and
+1 unit into each mirror branch, the fixed tail was cut to half a bias unit,
+the stage-1 degeneration was removed, and the compensation was left as in the
+first cut (Cm 8 pF, C_N1 8 pF, Cf 1 pF, Cc 4 pF). Supply rejection at 10 kHz
+rose to 32.3 and 37.0 dB at tt (1.5 and 2.5 V) and 23.5 dB at ss_hot, 1.5 V,
+but the VPT probe read -29 degrees at zero load at tt (-33 at ss_hot) and the
+FB probe crossed 0 dB three times. The stage-2 pair p2 = gm2 Cm / (C_N1 C_Me)
+now sat at 0.6 to 0.9 MHz, on top of the inner loop's zero-load crossing, with
+a Q of up to 26. This attempt was not kept.
+
+One C_N1 cannot serve zero load and full load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch loop runs at tt, ss_hot and ff_cold then varied Cf from 1 to 4 pF, Cc
+from 2 to 10 pF, Cm from 4 to 8 pF, C_N1 from 3 to 8 pF, stage 2 at 10, 20 and
+40 uA, the feedback stage at 2 and 4 uA, the divider at 10 to 30 uA, the
+amount of tracking current, and tracking current in place of the fixed mirror
+sinks. Three needs pull apart:
+
+- Zero load needs p2 low (C_N1 8 pF, or a weak stage 2) and a strong feedback
+  stage (Cf 2 pF or more). C_N1 at 4 pF gave -47 degrees at zero load.
+- Loads of 0.1 to 1 mA at ff_cold need Cf at 2 pF or less and Cc at 8 pF or
+  more, because a larger Cf moves the feedback stage's corner 1/(Rf Cf) below
+  the inner loop's 8 to 13 MHz crossing. Cf at 2.5 pF gave 33.6 degrees.
+- Full load needs p2 well above the main loop's crossing, which the tracking
+  current sets to (5/6) gm1 / (2 pi Cm). With C_N1 at 8 pF the FB probe read 32
+  to 37 degrees at 10 mA.
+
+A feedback stage at 4 uA held zero load at 80 degrees but left 12 degrees at
+1 mA at ff_cold. Tracking current in place of the fixed mirror sinks lowered
+gm at X at zero load and gave -49 degrees. Three times the tracking current in
+the tail starved it at ss_hot, 1.5 V, and the DC loop gain at 10 mA fell to
+25 dB.
+
+C_N1 that follows the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C_N1 is now split. C_N1a (3 pF) stays on N1, and C_N1b (5 pF, node N1S) joins N1
+through an NMOS switch (xcsw) below about 1 mA and drops out above it. The
+switch's gate compares a 1/8 copy of the mirror diode current (xswp) with 2 of
+the 8 sense units (xswn), so it turns over near 1.2 mA of load. 200 kOhm of
+rppd (xrsw) holds N1S at N1 while the switch is off, and a minimum NMOS (xswd)
+opens the switch in shutdown. With Cm 4 pF, Cf 2 pF, Cc 10 pF, a 20 uA divider
+and the pass device widened to 1800 um, scratch loop runs at 8 loads and all
+five corners read at least 50.0 degrees at the VPT probe (ss_hot, zero load)
+and 47.5 degrees at the FB probe (ff_cold, 10 mA). A 30 uA divider raised the
+ss_hot zero-load margin to 67.7 degrees but cost 10 uA of quiescent current
+and moved the worst case by only 1 degree, so the divider stays at 20 uA.
+
+The pass device at ss_hot, 1.5 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 10 mA the 1200 um pass device left G at 0.30 V, which is where the stage-2
+sink leaves saturation, and the main loop's DC gain at 38.2 dB. At 1800 um G
+sits at 0.43 V, the DC gain is 43.3 dB and the gain at 10 kHz 38.4 dB. The
+46 dB that the plan asks for is not reached. The sense device grew with it to
+3 um, which keeps the 1:600 ratio.
+
+Supply rejection at 1.5 V
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row 4 now holds at 2.0 and 2.5 V at every corner and at 1.5 V at ss_cold and
+ff_cold, and misses at 1.5 V at tt, ss_hot and ff_hot (figures in the README).
+The open-loop figure that psr prints beside it (psr_open_10k_db, main loop
+broken at FB to INN) gives the reason. At 1.5 V and 10 mA the pass device is in
+triode and G does not follow VIN at 10 kHz, so a supply ripple moves Vsg as
+well as Vsd and reaches the output amplified by (gm + gds) / (gds + 1/R), about
+2.5 at ss_hot (+9.5 dB open loop, +4.3 dB at tt). At 2.0 and 2.5 V the same
+figure is -1 to 0 dB. The 38 to 43 dB of loop gain at 10 kHz cannot cover
++9.5 dB. The attempts on row 4 in this cut were:
+
+1. The stronger stage 2 and the tracking tail with the first cut's
+   compensation: 23.5 dB at ss_hot, 1.5 V, and unstable at zero load.
+2. The switched C_N1 with Cm 4 pF and the wider pass device: 25.7 dB at ss_hot,
+   1.5 V (kept).
+3. A stage-2 sink twice as long (80/4 um), so that G follows VIN more closely:
+   25.9 dB, no real change, not kept.
+
+G must follow VIN at 10 kHz for this row, for example with a stage-2 load
+referenced to VIN or a feed-forward of the ripple into G.
+
+Load step at ss_hot
+~~~~~~~~~~~~~~~~~~~
+
+Row 3 holds at four corners and misses at ss_hot, where the rising edge dips
+by about 230 mV and the falling edge overshoots by about 205 mV (293 mV in the
+first cut). The three attempts in this cut were the first attempt above
+(unstable at zero load), the switched C_N1 with Cm 4 pF (kept), and a 1 uA fixed
+tail, which also halved the start-up time but left the FB probe at 27 degrees
+at zero load at ss_hot, so it was not kept.
+
+Start-up with a half-unit tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From an enable edge the output rises at the tail current over Cm (0.5 uA over
+4 pF, 0.125 V/us) until the tracking current follows, so the no-load start-up
+at ss_cold takes about 18 us against 20 us. The step bench's first edge came
+at 15 us, when the output at ss_cold was still at 0.88 V, so its edges now come
+at 25 and 45 us. The N1 clamp's replica chain needs two Vsg of headroom, and at
+1.5 V and -40 C its level-shift node r2 sits at 0 V, so the clamp holds N1 at
+about |Vtp| above GND. A clamp with one Vsg of headroom (a 1/24 copy of stage 2
+against 1/8 of a bias unit) was tried. It held N1 closer to the stage-2
+working point, which kept stage 2 on and slowed start-up (0.67 V at 14 us at
+ss_cold), so it was not kept.
+
+Operating point of the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new core the loop bench's operating point at some loads (100 and
+300 uA at tt and ff_cold) fell back to a transient operating point that left
+VOUT at -2.05 V or 0.16 V, and the return ratio stayed 55 to 75 dB below 0 dB.
+A constant current load lets the equations hold with the output low. The
+bench's load is now a current that fades out below 0.8 V, iload times
+0.5 (1 + tanh((V - 0.8)/0.05)), which is exact within 1e-6 at 1.2 V and adds
+under 0.2 uS.
+
+Light-load region
+~~~~~~~~~~~~~~~~~
+
+From zero load to about 90 uA the output pole of the pass device and the main
+loop's dominant pole both sit below a few kHz, so the VPT return ratio passes
+-180 degrees while its gain is still 5 to 30 dB, and the Miller and feedback
+stage zeros bring the phase back before the 0 dB crossing. A large signal that
+lowers the loop gain for a while could move the crossing into that region. The
+light_step bench steps the load from 0 to 100 uA and back with 100 ns edges
+and shows no ringing: every corner is within 1% again 0.25 to 3.0 us after each
+edge, with 25 to 58 mV of deviation (signoff sim of light_step, schematic).
+
+Drawn core
+~~~~~~~~~~
+
+- The first layout slip tried for the planted fault put the sense drain on
+  VPT. LVS caught it only because the ISNS label disappeared, and a script
+  that checks its own labels would stop the build first, which the fault run
+  does not count as a catch. The planted slip now puts the drain columns of
+  half the pass array on the VIN track, which keeps every label.
+- With 90 fingers in each half of the pass array the loop that places a
+  terminal every ten fingers ran past the last finger. It now places
+  terminals for whole periods only.
+- The amplifier was first one row of 421.5 by 29.5 um. It is now folded into
+  a PMOS row over an NMOS row.
+
+Rule script
+~~~~~~~~~~~
+
+- The wide lines are a copy of the same metal, so with KLayout's shielding on,
+  their own edges hid every gap beside them. The spacing check now runs with
+  shielding off.
+- No case used DigiSub at first, so a wrong layer number passed the tests.
+  A DigiSub case was added.

@@ -2,32 +2,36 @@
 
 schtill is a capacitor-less low-dropout regulator hard IP for IHP SG13G2. It takes a 1.5 to 2.5 V rail that is shared with the digital baseband of a 2.4 GHz radio and gives the synthesizer and LNA 1.2 V at 0 to 10 mA. It needs no external capacitor and is meant to be stable with 100 pF of on-chip load from zero load upward, over -40 to 85 C. The loop uses adaptive frequency compensation: a capacitive-coupled feedback stage with Rf across its diode-connected devices, an outer Miller capacitor through the error amplifier's mirror, and a small passive Miller capacitor across the pass device. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor of the PDK.
 
-This is the first cut. Every block is on transistors and the regulator works at the typical corner, but several rows of the specification are not met yet and nothing is drawn. The table below says which.
+This is the second cut. Every block is on transistors, the amplifier, the feedback stage, the compensation capacitors and the pass device are drawn and extracted, and the regulator is signed on those extracted cells. Some rows of the specification are still not met, and the Verilog-A model does not exist yet. The table below says which.
 
 ## Block diagram
 
 ```
  VREF ─┐                         Cm (VOUT into X, mirrored to N1)
-       ▼                    ┌──────────────────────────────────┐
- INN ─► [EA stage 1] ─N1─► [EA stage 2] ──G──────► [PASS] ─VPT═╪═VOUT ─► load 100 pF, 0..10 mA
-  ║      NMOS pair,  X  │    PMOS CS,      ▲ G      PMOS       │
-  ║      PMOS mirror   C_N1  NMOS sink     ├── Cc ─────────────┤
-  ║      N1 clamp     to VIN               └─[CCFB + clamp]◄─ Cf, Csc
-  FB ◄──────────── [DIV rppd 1:5] ◄──────────────────────────────┘
+       ▼                    ┌───────────────────────────────────────┐
+ INN ─► [EA stage 1] ─N1─► [EA stage 2] ──G───────► [PASS + sense] ─VPT═╪═VOUT ─► load 100 pF, 0..10 mA
+  ║      NMOS pair,  X  │    PMOS CS,       ▲ G      PMOS 1800 um  │ISNS   │
+  ║      PMOS mirror    │    NMOS sink      ├── Cc ──────────────────┼───────┤
+  ║      N1 clamp       ├─ C_N1a to VIN     └─[CCFB + clamp]◄── Cf, Csc │
+  ║          ▲          └─[switch]─N1S─ C_N1b to VIN (below about 1 mA) │
+  ║          └───── load-tracking bias (tail, mirror, switch) ◄──┘       │
+  FB ◄──────────── [DIV rppd 1:5, 20 uA] ◄───────────────────────────────┘
  EN ─► [BIAS beta multiplier, start-up, EN input] ─► NB, PB, SHDN to every block
  ═ marks the two loop-probe points (VPT to VOUT, FB to INN); schtill_ldo joins them
 ```
 
-| cell | ports | contents |
-|---|---|---|
-| schtill_bias | VIN GND EN NB PB SHDN | beta multiplier with start-up, ground-referenced EN input with hysteresis, NB and PB bias outputs, shutdown level SHDN |
-| schtill_ea | VIN GND INP INN X N1 G NB SHDN | degenerated NMOS pair with a PMOS mirror, degenerated PMOS common-source stage 2 with an NMOS sink, N1 clamp, pass-gate pull-up in shutdown |
-| schtill_ccfb | VIN GND IN_N IN_P IN_C G NB PB | two feedback half-cells with Rf 100 kOhm, push-pull into G, and the slope clamp |
-| schtill_comp | VIN VOUT X N1 IN_N IN_P IN_C G | Cm 8 pF, C_N1 8 pF, Cf 2 x 1 pF, Cc 4 pF, Csc 1 pF, all cap_cmim |
-| schtill_pass | VIN G VPT | PMOS pass device, W 1200 um, L 0.45 um |
-| schtill_div | VOUT FB GND | six equal 20 kOhm rppd units, FB one unit below VOUT |
-| schtill_core | VIN GND EN VREF VOUT VPT FB INN | the six cells, with the loop-probe points as ports |
-| schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT and FB to INN |
+The sense device is a 1:600 copy of the pass device with its gate on G. Its current follows the load and is mirrored into the stage-1 tail and both mirror branches, so the main loop's gain at 10 kHz rises with load, and into the switch that takes C_N1b off N1 above about 1 mA. Stage 2 runs on a fixed 20 uA, because a sense current in its sink would be positive feedback at G.
+
+| cell | ports | contents | drawn |
+|---|---|---|---|
+| schtill_bias | VIN GND EN NB PB SHDN | beta multiplier with start-up, ground-referenced EN input with hysteresis, NB and PB bias outputs, shutdown level SHDN | no |
+| schtill_ea | VIN GND INP INN X N1 N1S G NB SHDN ISNS | NMOS pair with a PMOS mirror and load-tracking tail, PMOS common-source stage 2 with a fixed 20 uA NMOS sink, N1 clamp, C_N1b switch, pass-gate pull-up in shutdown | yes |
+| schtill_ccfb | VIN GND IN_N IN_P IN_C G NB PB | two feedback half-cells with Rf 100 kOhm, push-pull into G, and the slope clamp | yes |
+| schtill_comp | VIN VOUT X N1 N1S IN_N IN_P IN_C G | Cm 4 pF, C_N1a 3 pF, C_N1b 5 pF, Cf 2 x 2 pF, Cc 10 pF, Csc 1 pF, all cap_cmim in 1 pF units | yes |
+| schtill_pass | VIN G VPT ISNS | PMOS pass device, W 1800 um, L 0.45 um, with the 3 um sense device inside the array | yes |
+| schtill_div | VOUT FB GND | six equal 10 kOhm rppd units, FB one unit below VOUT | no |
+| schtill_core | VIN GND EN VREF VOUT VPT FB INN | the six cells, with the loop-probe points as ports | |
+| schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT and FB to INN | |
 
 | pin | range | notes |
 |---|---|---|
@@ -66,20 +70,25 @@ Rows marked unmet are listed in signoff/pending with their figure and reason. Th
 
 ## Using it
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and control, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository and the project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
+You need ngspice, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, pytest and klayout, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository and the project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending, which CI prints), and SIGNOFF FAIL means that something else failed.
 
 ```
-make sim     # the regulator at the typical corner: output, worst phase margin and its load, Iq
-make test    # pytest on the loop measurement code, then signoff run on every configuration in signoff/
+make sim        # the regulator at the typical corner: output, worst phase margin and its load, Iq
+make gds        # draw schtill_ea, schtill_ccfb, schtill_comp and schtill_pass into build/gds/
+make rules      # the project's own LU.b and wide-metal spacing measures on those four cells
+make test       # pytest, make rules, then signoff run on every configuration in signoff/
+make crossings  # the regulator's benches at the crossings outside the specification's corners (not in CI)
 ```
 
-`make test` is what CI runs (`.ci/run`, which installs the Python packages first). A whole `signoff run` takes about five minutes on eight cores.
+`make test` is what CI runs (`.ci/run`, which installs the Python packages first). signoff/schtill.toml signs every row of the specification with the four drawn cells taken from their extracted netlists (capacitance only) and the bias block and the divider from their schematics. Each drawn cell also has a configuration of its own (signoff/schtill_ea.toml and the others), which checks DRC, LVS and one row on that cell alone. The GDS is built by layout/draw_core.py from the kit's PCells and is never committed.
 
-The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
+The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins. It is the loop bench's post step in sign-off.
+The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr bench prints, beside the rejection, the open-loop rejection of a copy whose main loop is broken at FB to INN by 1 kH and 1 F, as a design aid.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
 - doc/design_notes.rst: each design failure met while building, with its cause and fix.
+- doc/crossings.rst: the regulator at the crossings outside the specification's corners.
+- doc/img/: pictures of the four drawn cells.
