@@ -30,6 +30,7 @@ xp9 st sleep VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum switch, xp7 sets the 
 xp8 kick pbc VIN VIN sg13_hv_pmos w=1u l=1u  ; lifts kick within 0.3 us once the core runs
 xn9 kick sleep GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, rearms kick in sleep
 xc1 kick GND cap_cmim w=8u l=8u  ; 97 fF holds kick low against junction coupling on a supply ramp
+xn7 st sleep GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds st low in sleep, where xp7 and xp9 are both off
 
 * wake detector
 * The comparator leaker runs on the core current, so this coarse stage starts the core first.
@@ -56,6 +57,23 @@ xp19 sp on GND VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xp17
 xn17 sn enb GND GND sg13_hv_nmos w=0.5u l=0.5u  ; as xp17
 xn18 on enb sn GND sg13_hv_nmos w=0.5u l=0.5u  ; as xp17
 xn19 sn on VIN GND sg13_hv_nmos w=0.5u l=0.5u  ; as xp17
+xn23 sp sleep GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds sp low in sleep, where only xp19 reaches it
+
+* undervoltage hold
+* The trip input is VIN through an RC of about 8 us, so the regulator is let go
+* only after a fast supply ramp has ended, while a slow ramp is followed.
+xruv VIN vf GND rhigh w=0.5u l=735u  ; 2 MOhm, high-sheet poly keeps it short
+xcuv vf GND cap_cmim w=51.6u l=51.6u  ; 4 pF, 8 us with xruv
+xuva ud vf us GND sg13_hv_nmos w=16u l=1u  ; two gate drops set the trip; wide, so it stays under 1.45 V at ss, -40 C
+xuvb us us GND GND sg13_hv_nmos w=16u l=1u  ; as xuva
+xuvc uv wake ud GND sg13_hv_nmos w=1u l=0.5u  ; cuts the stack off uv in sleep, so xuvp draws no current and the stack rests at GND
+xuvp uv wake VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds uv high in sleep, so the hold is on when the core wakes
+xuvi uv pbc VIN VIN sg13_hv_pmos w=0.6u l=10u  ; about 30 nA from the core
+xuvh uvh pbc VIN VIN sg13_hv_pmos w=0.3u l=10u  ; about 15 nA more while held, for 40 to 60 mV of hysteresis
+xuvs uvh vok uv VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum switch, drops xuvh once VIN is good
+xuvip vok uv VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
+xuvin vok uv GND GND sg13_hv_nmos w=0.5u l=0.5u  ; as xuvip
+xuvl enb vok VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds enb high like xp16 while VIN is short
 
 * shutdown outputs
 xp20 off on VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter

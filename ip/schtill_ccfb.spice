@@ -20,4 +20,16 @@ xcm cm IN_C GND GND sg13_hv_nmos w=10u l=1u ng=2  ; 1:10
 xcp cm cm VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2  ; short, for a fast mirror into xcl
 xcl G cm VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2  ; lifts G with Csc dV/dt times 10
 
+* shutdown holds
+* No SHDN reaches this cell, so sd is made from NB and PB, which are both at
+* their rails only while the bias is off.
+xsdp sd NB PB VIN sg13_hv_pmos w=0.5u l=20u  ; long, lifts sd from PB only while NB is low; at most tens of nA at 2.5 V
+xsdn sd NB GND GND sg13_hv_nmos w=2u l=2u  ; one NB unit, outruns xsdp while the bias runs
+xsip sdb sd VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
+xsin sdb sd GND GND sg13_hv_nmos w=0.5u l=0.5u  ; as xsip
+xhn dn sd GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds the NMOS half-cell and IN_N at GND
+xhp dp sdb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds the PMOS half-cell and IN_P at VIN
+xhc IN_C sd GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds the clamp diode at GND
+xhm cm sdb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds the clamp mirror at VIN, so xcl is off
+
 .ends schtill_ccfb

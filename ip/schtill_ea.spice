@@ -36,4 +36,12 @@ xshp shdnb SHDN VIN VIN sg13_hv_pmos w=1u l=0.45u  ; local inverter, no static c
 xshn shdnb SHDN GND GND sg13_hv_nmos w=1u l=0.45u  ; minimum, drives one gate
 xpull G shdnb VIN VIN sg13_hv_pmos w=4u l=0.45u  ; holds G at VIN while SHDN is high
 
+* shutdown holds
+xhx X shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds the mirror at VIN while SHDN is high, no current
+xh1 N1 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, so stage 2 and the pull-up agree on G
+xht tail shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, puts both pair devices off
+xhr1 r1 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, for the clamp replica
+xhr2 r2 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhr1, so the clamp device is off
+xhs ISNS SHDN GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds the sense diode at GND
+
 .ends schtill_ea
