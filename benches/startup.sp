@@ -1,4 +1,4 @@
-schtill startup: enable with EN first held low, then a re-enable from a partly charged output
+schtill startup: EN edges, a re-enable and supply ramps with EN tied to VIN
 
 .param vdd=1.8 ven=1.2 vref=1.0 rload=1e9
 
@@ -17,9 +17,22 @@ xldo vin 0 en vref vout schtill_ldo
 rl vout 0 {rload}
 xcload vout 0 cap_cmim w=258.2u l=258.2u
 
+* supply ramps of 10 us and 200 us, EN tied to VIN through 1 kOhm
+vin_fast vin_fast 0 pwl(0 0 10u {vdd})
+ren_fast vin_fast en_fast 1k
+xldo_fast vin_fast 0 en_fast vref vout_fast schtill_ldo
+rl_fast vout_fast 0 {rload}
+xcload_fast vout_fast 0 cap_cmim w=258.2u l=258.2u
+
+vin_slow vin_slow 0 pwl(0 0 200u {vdd})
+ren_slow vin_slow en_slow 1k
+xldo_slow vin_slow 0 en_slow vref vout_slow schtill_ldo
+rl_slow vout_slow 0 {rload}
+xcload_slow vout_slow 0 cap_cmim w=258.2u l=258.2u
+
 .control
-save v(vout)
-tran 5n 45u 0 10n
+save v(vout) v(vout_fast) v(vout_slow)
+tran 5n 220u 0 10n
 
 * check the output while EN is held at 0.3 V
 meas tran vout_hold max v(vout) from=0 to=5u
@@ -27,11 +40,18 @@ if vout_hold gt 50m
   echo "Error: VOUT rises above 50 mV while EN is held at 0.3 V"
 end
 
-* check that both enables end in regulation
+* check that both enables end in regulation, each within 20 us of its edge
 meas tran vout_final avg v(vout) from=23u to=25u
-meas tran vout_end avg v(vout) from=43u to=45u
+meas tran vout_end avg v(vout) from=48u to=50u
 if (vout_final lt 1.164) or (vout_final gt 1.236) or (vout_end lt 1.164) or (vout_end gt 1.236)
   echo "Error: VOUT is outside 1.164 to 1.236 V at the end of an enable"
+end
+
+* check that both ramps end in regulation
+meas tran end_fast avg v(vout_fast) from=218u to=220u
+meas tran end_slow avg v(vout_slow) from=218u to=220u
+if (end_fast lt 1.164) or (end_fast gt 1.236) or (end_slow lt 1.164) or (end_slow gt 1.236)
+  echo "Error: VOUT is outside 1.164 to 1.236 V at the end of a supply ramp"
 end
 
 * time the last exit from a 2% band after the first edge
@@ -40,12 +60,18 @@ let last_exit = vecmax(outside*time)
 let t_settle_us = (last_exit - 5u)*(last_exit gt 5u)*1e6
 print t_settle_us
 
-* report the peak of the first enable and of the re-enable
+* report the peak of both enables and both ramps
 meas tran vout_first max v(vout) from=5u to=25u
-meas tran vout_again max v(vout) from=30u to=45u
+meas tran vout_again max v(vout) from=30u to=50u
+meas tran peak_fast max v(vout_fast) from=0 to=220u
+meas tran peak_slow max v(vout_slow) from=0 to=220u
 let vout_peak_v = vout_first
 print vout_peak_v
 let vout_peak_v = vout_again
+print vout_peak_v
+let vout_peak_v = peak_fast
+print vout_peak_v
+let vout_peak_v = peak_slow
 print vout_peak_v
 .endc
 
