@@ -17,13 +17,13 @@ sim:
 	@echo "== iq at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -o 'iq_ua=[^,]*'
 
-# Run the unit tests, then sign-off on every configuration
-test: pytest signoff
+# Run the unit tests, draw the core, measure its rules, then sign-off on every configuration
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -32,3 +32,18 @@ signoff:
 
 clean:
 	rm -rf build spec
+
+# Draw the core cells from the kit's PCells
+GDS_DIR ?= build/gds
+
+.PHONY: gds
+gds:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must hold ihp-sg13g2"; exit 1; }
+	GDS_DIR=$(GDS_DIR) $(PYTHON) layout/draw_core.py
+
+# Measure LU.b and the wide-line spacing rules on the core cells
+CORE_CELLS := schtill_ea schtill_ccfb schtill_comp schtill_pass
+
+.PHONY: rules
+rules: gds
+	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
