@@ -161,3 +161,152 @@ multiplied by gm at X over gm1 of the degenerated pair, about 16, and the
 output spread over 20 samples at tt was 29 mV (sigma). The mirror (now
 40/8 um) and the sinks (32/8 um) were made four times longer and wider,
 which cut the sigma at tt to 8.7 mV with no change in the loop margins.
+
+Start-up and shutdown
+---------------------
+
+The regulator is started from three states: an EN edge with VOUT at 0 V, a
+re-enable 5 us after EN falls (about 0.8 V left on VOUT at no load), and a
+supply ramp with EN tied to VIN through 1 kOhm. The startup bench runs all
+of them in one transient at no load and at 10 mA, with supply ramps of 10 us
+and 200 us, and reports every peak under ``vout_peak_v``. Each enable must be
+back in the 1.164 to 1.236 V band 20 us after its edge and each ramp at the
+end of the run, or the run is void.
+
+Undervoltage hold
+~~~~~~~~~~~~~~~~~
+
+With EN tied to VIN the enable comparator trips at about 0.9 V of supply,
+where the loop cannot regulate. N1 rails, G sits at the stage-2 sink and the
+output follows the rising supply. Once VIN passes 1.2 V the main loop,
+crossing near 90 kHz, lags a ramp of 0.18 to 0.25 V/us by roughly the ramp
+rate over its crossing, 0.3 to 0.45 V. The first cut peaked at 1.59 V on the
+10 us ramp at tt, no load.
+
+A hold on the supply level alone is not enough. With the first-cut error
+amplifier and EN released by an ideal source at a chosen VIN, the 10 us ramp
+still peaked at 1.49 to 1.62 V at ff_cold and ff_hot for every release point
+from 0.9 to 1.4 V, because VOUT reached 1.2 V while VIN was still rising.
+The slow ramp stayed at or below 1.27 V for every release point.
+
+schtill_bias therefore holds ``enb`` high (as xp16 does during the core's
+own start) until a filtered copy of VIN passes a trip point. The filter is
+2 MOhm of rhigh and 4 pF of cap_cmim, about 8 us, so a 10 us ramp is over
+before the hold lets go and the start looks like an EN edge at full supply.
+A 200 us ramp lags by at most about 0.1 V and is followed. The trip is two
+stacked NMOS gate drops against about 30 nA from the core, with 15 nA more
+while held for hysteresis. It follows the threshold voltage, so it is
+highest where the loop needs the most headroom. While asleep the stack is
+cut off from ``uv`` and ``uv`` is held high, so the hold is already on when
+the core wakes and draws no current with EN low.
+
+The trip points below come from scratch runs of schtill_bias alone on the
+schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms.
+
+========  ==============  ===============
+corner    rising VIN (V)  falling VIN (V)
+========  ==============  ===============
+tt        1.152           1.110
+ss_cold   1.410           1.369
+ss_hot    1.112           1.064
+ff_cold   1.187           1.147
+ff_hot    0.885           0.823
+========  ==============  ===============
+
+Note that the rising trip at ss_cold is 90 mV below the corner's 1.5 V
+supply, so the filtered supply takes long to reach it. At ss_cold, no load,
+the 10 us ramp is released 32 us after it ends and the output enters the
+band 14 us later. No row times a supply-ramp start.
+
+Levels in shutdown
+~~~~~~~~~~~~~~~~~~
+
+Without rshunt the EN-low operating point failed at ss_cold and ff_cold in
+the first cut (gmin and source stepping both failed), and the transient
+fallback left VOUT at 0.21 V and 0.41 V. N1 and X were the cause. With the
+bias off they sit between devices that are all off, and a 1 TOhm resistor to
+GND on either one alone let ss_cold converge. The nodes below were held only
+by off devices or by a diode-connected device at leakage current. Each now
+has a switch to a rail that is on only in shutdown.
+
+=========  ============  =====  ======================================
+node       cell          level  held by
+=========  ============  =====  ======================================
+X          schtill_ea    VIN    xhx, on shdnb
+N1         schtill_ea    VIN    xh1, on shdnb
+tail       schtill_ea    VIN    xht, on shdnb, so both pair devices are off
+r1, r2     schtill_ea    VIN    xhr1 and xhr2, so xclamp is off
+ISNS       schtill_ea    GND    xhs, on SHDN
+dn, IN_N   schtill_ccfb  GND    xhn, IN_N through Rf
+dp, IN_P   schtill_ccfb  VIN    xhp, IN_P through Rf
+IN_C       schtill_ccfb  GND    xhc
+cm         schtill_ccfb  VIN    xhm, so xcl is off
+st         schtill_bias  GND    xn7, on sleep
+sp         schtill_bias  GND    xn23, on sleep
+=========  ============  =====  ======================================
+
+No SHDN reaches schtill_ccfb, so its switches are driven by a local level
+``sd`` that is made from NB and PB. A long PMOS from PB, gated by NB, lifts
+``sd`` only while the bias is off, and one NB unit pulls it down otherwise.
+With the bias on, ``sd`` sits within 1 mV of GND at all five corners.
+
+G was already held at VIN by xpull. Holding N1 at VIN as well keeps stage 2
+off, so the two agree on G. The other choice, N1 held at GND, kept the
+re-enable at or below 1.22 V but made a 10 mA start at ss_cold take
+18.2 us, too close to the 20 us row.
+
+With these switches the EN-low operating point of one regulator at no load,
+with EN at 0 V and at 0.3 V, converges at all five corners with the default
+options (scratch runs on the schematic). Most corners still need dynamic
+gmin stepping. When a step fails, the warnings point at the internal nodes
+of the rppd divider, and an ideal 120 kOhm divider converged in every case
+tried. The nodes inside the undervoltage stack were first left floating in
+sleep, and the operating point then failed at tt, so the stack's switch was
+moved to its top and the stack now rests at GND.
+
+The options now hold only ``reltol=1e-4 abstol=1e-10 chgtol=1e-15
+method=gear``. Run the startup bench at all five corners after any change to
+the error amplifier or the feedback stage, because the operating point with
+EN low is the first thing that it checks.
+
+Results
+~~~~~~~
+
+The table gives ``signoff sim signoff/schtill.toml startup`` on the schematic
+with the error amplifier of the first cut (before the stronger stage 2) and
+the changes above, without rshunt or raised iteration limits. Peaks are in V
+and times in us.
+
+=========  =====  ============  =========  ========  ========  ==========
+corner     load   first enable  re-enable  10 us     200 us    t_settle
+=========  =====  ============  =========  ========  ========  ==========
+tt         none   1.2170        1.2000     1.2154    1.2165    10.68
+tt         10 mA  1.2140        1.2141     1.2141    1.2636    11.85
+ss_cold    none   1.2061        1.2215     1.2059    1.2059    14.65
+ss_cold    10 mA  1.2199        1.2198     1.2199    1.2199    15.36
+ss_hot     none   1.2204        1.2003     1.2161    1.2162    11.39
+ss_hot     10 mA  1.2317        1.2317     1.2316    1.2754    15.50
+ff_cold    none   1.2220        1.2015     1.2204    1.2275    9.16
+ff_cold    10 mA  1.2145        1.2145     1.2145    1.2491    10.17
+ff_hot     none   1.2346        1.2511     1.2295    1.2208    9.43
+ff_hot     10 mA  1.2212        1.2213     1.2213    1.2269    7.95
+=========  =====  ============  =========  ========  ========  ==========
+
+Every operating point converged. The no-load re-enable, 1.331 V at ss_cold
+in the first cut with rshunt, is now at most 1.2511 V (ff_hot). With 10 mA
+the output is fully discharged while EN is low, so the re-enable is a
+second start from 0 V.
+
+The EN-edge start at ss_cold, no load, now settles in 14.65 us against
+12.25 us in the first cut, because X and N1 start from VIN. The step bench
+takes its level before the load step from 14 to 15 us after an EN edge at
+0.5 us, so at ss_cold it finds 1.142 V and voids the run.
+
+With the stronger stage 2 as first tried, which is the error amplifier on
+this branch, the same bench (``signoff sim``, schematic, all five corners)
+gives no-load peaks of 1.45 to 1.50 V on the first enable, up to 2.17 V on
+the re-enable (ff_hot) and 1.50 to 1.71 V on the 10 us ramp. It voids the
+no-load runs at ss_cold (a ramp ends outside the band) and ff_cold (the
+EN-low operating point fails). That amplifier rings at no load (1.10 to
+1.28 V in the iq bench at tt), so these peaks are its own. The 10 mA runs
+stay at or below 1.2621 V.

@@ -23,7 +23,7 @@ xcl G cm VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2  ; lifts G with Csc dV/dt times
 * shutdown holds
 * No SHDN reaches this cell, so sd is made from NB and PB, which are both at
 * their rails only while the bias is off.
-xsdp sd NB PB VIN sg13_hv_pmos w=0.5u l=20u  ; long, lifts sd from PB only while NB is low; at most tens of nA at 2.5 V
+xsdp sd NB PB VIN sg13_hv_pmos w=0.5u l=20u  ; long, lifts sd from PB only while NB is low; about 0.1 uA at 2.5 V, 85 C
 xsdn sd NB GND GND sg13_hv_nmos w=2u l=2u  ; one NB unit, outruns xsdp while the bias runs
 xsip sdb sd VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
 xsin sdb sd GND GND sg13_hv_nmos w=0.5u l=0.5u  ; as xsip
