@@ -272,41 +272,38 @@ EN low is the first thing that it checks.
 Results
 ~~~~~~~
 
-The table gives ``signoff sim signoff/schtill.toml startup`` on the schematic
-with the error amplifier of the first cut (before the stronger stage 2) and
-the changes above, without rshunt or raised iteration limits. Peaks are in V
-and times in us.
+The table gives ``signoff sim signoff/schtill.toml startup --schematic`` with
+the retuned error amplifier, without rshunt or raised iteration limits.
+The schematic view is used because the drawn schtill_ea and schtill_ccfb do
+not contain the shutdown switches yet. Peaks are in V and times in us.
 
 =========  =====  ============  =========  ========  ========  ==========
 corner     load   first enable  re-enable  10 us     200 us    t_settle
 =========  =====  ============  =========  ========  ========  ==========
-tt         none   1.2170        1.2000     1.2154    1.2165    10.68
-tt         10 mA  1.2140        1.2141     1.2141    1.2636    11.85
-ss_cold    none   1.2061        1.2215     1.2059    1.2059    14.65
-ss_cold    10 mA  1.2199        1.2198     1.2199    1.2199    15.36
-ss_hot     none   1.2204        1.2003     1.2161    1.2162    11.39
-ss_hot     10 mA  1.2317        1.2317     1.2316    1.2754    15.50
-ff_cold    none   1.2220        1.2015     1.2204    1.2275    9.16
-ff_cold    10 mA  1.2145        1.2145     1.2145    1.2491    10.17
-ff_hot     none   1.2346        1.2511     1.2295    1.2208    9.43
-ff_hot     10 mA  1.2212        1.2213     1.2213    1.2269    7.95
+tt         none   1.2033        1.2004     1.2033    1.2054    8.48
+tt         10 mA  1.2440        1.2437     1.2439    1.1984    4.73
+ss_cold    none   1.1996        1.4883     1.1996    1.1996    10.13
+ss_cold    10 mA  1.2790        1.2780     1.2790    1.2804    5.40
+ss_hot     none   1.2019        1.3241     1.2019    1.2054    7.89
+ss_hot     10 mA  1.2576        1.2566     1.2576    1.1952    4.90
+ff_cold    none   1.2037        1.2030     1.2037    1.2072    8.80
+ff_cold    10 mA  1.2261        1.2261     1.2261    1.2042    4.63
+ff_hot     none   1.2079        1.2030     1.2655    1.2056    5.83
+ff_hot     10 mA  1.2335        1.2337     1.2513    1.1988    3.75
 =========  =====  ============  =========  ========  ========  ==========
 
-Every operating point converged. The no-load re-enable, 1.331 V at ss_cold
-in the first cut with rshunt, is now at most 1.2511 V (ff_hot). With 10 mA
-the output is fully discharged while EN is low, so the re-enable is a
-second start from 0 V.
+Every operating point converged and every supply ramp stays below 1.32 V.
+The no-load re-enable misses at ss_cold (1.4883 V) and ss_hot (1.3241 V).
+The same scratch run of the EN edges without the shutdown switches, with
+rshunt, gave 1.3429 V at ss_cold, so holding X and N1 at VIN adds about
+0.15 V there. N1 held at GND instead left the output outside the band 20 us
+after the edge at ss_cold. With 10 mA the output is fully discharged while
+EN is low, so the re-enable is a second start from 0 V.
 
-The EN-edge start at ss_cold, no load, now settles in 14.65 us against
-12.25 us in the first cut, because X and N1 start from VIN. The step bench
-takes its level before the load step from 14 to 15 us after an EN edge at
-0.5 us, so at ss_cold it finds 1.142 V and voids the run.
+With the error amplifier of the first cut and the same changes, every case
+at every corner stayed at or below 1.2754 V, the re-enable at or below
+1.2511 V, and the slowest start took 15.50 us (10 mA, ss_hot).
 
-With the stronger stage 2 as first tried, which is the error amplifier on
-this branch, the same bench (``signoff sim``, schematic, all five corners)
-gives no-load peaks of 1.45 to 1.50 V on the first enable, up to 2.17 V on
-the re-enable (ff_hot) and 1.50 to 1.71 V on the 10 us ramp. It voids the
-no-load runs at ss_cold (a ramp ends outside the band) and ff_cold (the
-EN-low operating point fails). That amplifier rings at no load (1.10 to
-1.28 V in the iq bench at tt), so these peaks are its own. The 10 mA runs
-stay at or below 1.2621 V.
+With the drawn cells in the default view, the EN-low operating point at tt,
+no load, falls back to a transient and the bench voids its run, because the
+extracted schtill_ea and schtill_ccfb lack the switches above.
