@@ -252,8 +252,8 @@ With the bias on, ``sd`` sits within 1 mV of GND at all five corners.
 
 G was already held at VIN by xpull. Holding N1 at VIN as well keeps stage 2
 off, so the two agree on G. The other choice, N1 held at GND, kept the
-re-enable at or below 1.22 V but made a 10 mA start at ss_cold take
-18.2 us, too close to the 20 us row.
+re-enable at or below 1.22 V with the first-cut error amplifier but made a
+10 mA start at ss_cold take 18.2 us, too close to the 20 us row.
 
 With these switches the EN-low operating point of one regulator at no load,
 with EN at 0 V and at 0.3 V, converges at all five corners with the default
@@ -294,8 +294,8 @@ ff_hot     10 mA  1.2335        1.2337     1.2513    1.1988    3.75
 
 Every operating point converged and every supply ramp stays below 1.32 V.
 The no-load re-enable misses at ss_cold (1.4883 V) and ss_hot (1.3241 V).
-The same scratch run of the EN edges without the shutdown switches, with
-rshunt, gave 1.3429 V at ss_cold, so holding X and N1 at VIN adds about
+A scratch run of the EN edges on the netlists without this section's
+changes, with rshunt, gave 1.3429 V at ss_cold, so holding X and N1 at VIN adds about
 0.15 V there. N1 held at GND instead left the output outside the band 20 us
 after the edge at ss_cold. With 10 mA the output is fully discharged while
 EN is low, so the re-enable is a second start from 0 V.
