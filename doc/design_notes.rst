@@ -323,3 +323,148 @@ Rule script
   shielding off.
 - No case used DigiSub at first, so a wrong layer number passed the tests.
   A DigiSub case was added.
+Start-up and shutdown
+---------------------
+
+The regulator is started from three states: an EN edge with VOUT at 0 V, a
+re-enable 5 us after EN falls (about 0.8 V left on VOUT at no load), and a
+supply ramp with EN tied to VIN through 1 kOhm. The startup bench runs all
+of them in one transient at no load and at 10 mA, with supply ramps of 10 us
+and 200 us, and reports every peak under ``vout_peak_v``. Each enable must be
+back in the 1.164 to 1.236 V band 20 us after its edge and each ramp at the
+end of the run, or the run is void.
+
+Undervoltage hold
+~~~~~~~~~~~~~~~~~
+
+With EN tied to VIN the enable comparator trips at about 0.9 V of supply,
+where the loop cannot regulate. N1 rails, G sits at the stage-2 sink and the
+output follows the rising supply. Once VIN passes 1.2 V the main loop,
+crossing near 90 kHz, lags a ramp of 0.18 to 0.25 V/us by roughly the ramp
+rate over its crossing, 0.3 to 0.45 V. The first cut peaked at 1.59 V on the
+10 us ramp at tt, no load.
+
+A hold on the supply level alone is not enough. With the first-cut error
+amplifier and EN released by an ideal source at a chosen VIN, the 10 us ramp
+still peaked at 1.49 to 1.62 V at ff_cold and ff_hot for every release point
+from 0.9 to 1.4 V, because VOUT reached 1.2 V while VIN was still rising.
+The slow ramp stayed at or below 1.27 V for every release point.
+
+schtill_bias therefore holds ``enb`` high (as xp16 does during the core's
+own start) until a filtered copy of VIN passes a trip point. The filter is
+2 MOhm of rhigh and 4 pF of cap_cmim, about 8 us, so a 10 us ramp is over
+before the hold lets go and the start looks like an EN edge at full supply.
+A 200 us ramp lags by at most about 0.1 V and is followed. The trip is two
+stacked NMOS gate drops against about 30 nA from the core, with 15 nA more
+while held for hysteresis. It follows the threshold voltage, so it is
+highest where the loop needs the most headroom. While asleep the stack is
+cut off from ``uv`` and ``uv`` is held high, so the hold is already on when
+the core wakes and draws no current with EN low.
+
+The trip points below come from scratch runs of schtill_bias alone on the
+schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms.
+
+========  ==============  ===============
+corner    rising VIN (V)  falling VIN (V)
+========  ==============  ===============
+tt        1.152           1.110
+ss_cold   1.410           1.369
+ss_hot    1.112           1.064
+ff_cold   1.187           1.147
+ff_hot    0.885           0.823
+========  ==============  ===============
+
+Note that the rising trip at ss_cold is 90 mV below the corner's 1.5 V
+supply, so the filtered supply takes long to reach it. At ss_cold, no load,
+the 10 us ramp is released 32 us after it ends and the output enters the
+band 14 us later. No row times a supply-ramp start.
+
+Levels in shutdown
+~~~~~~~~~~~~~~~~~~
+
+Without rshunt the EN-low operating point failed at ss_cold and ff_cold in
+the first cut (gmin and source stepping both failed), and the transient
+fallback left VOUT at 0.21 V and 0.41 V. N1 and X were the cause. With the
+bias off they sit between devices that are all off, and a 1 TOhm resistor to
+GND on either one alone let ss_cold converge. The nodes below were held only
+by off devices or by a diode-connected device at leakage current. Each now
+has a switch to a rail that is on only in shutdown.
+
+=========  ============  =====  ======================================
+node       cell          level  held by
+=========  ============  =====  ======================================
+X          schtill_ea    VIN    xhx, on shdnb
+N1         schtill_ea    VIN    xh1, on shdnb
+tail       schtill_ea    VIN    xht, on shdnb, so both pair devices are off
+r1, r2     schtill_ea    VIN    xhr1 and xhr2, so xclamp is off
+ISNS       schtill_ea    GND    xhs, on SHDN
+dn, IN_N   schtill_ccfb  GND    xhn, IN_N through Rf
+dp, IN_P   schtill_ccfb  VIN    xhp, IN_P through Rf
+IN_C       schtill_ccfb  GND    xhc
+cm         schtill_ccfb  VIN    xhm, so xcl is off
+st         schtill_bias  GND    xn7, on sleep
+sp         schtill_bias  GND    xn23, on sleep
+=========  ============  =====  ======================================
+
+No SHDN reaches schtill_ccfb, so its switches are driven by a local level
+``sd`` that is made from NB and PB. A long PMOS from PB, gated by NB, lifts
+``sd`` only while the bias is off, and one NB unit pulls it down otherwise.
+With the bias on, ``sd`` sits within 1 mV of GND at all five corners.
+
+G was already held at VIN by xpull. Holding N1 at VIN as well keeps stage 2
+off, so the two agree on G. The other choice, N1 held at GND, kept the
+re-enable at or below 1.22 V with the first-cut error amplifier but made a
+10 mA start at ss_cold take 18.2 us, too close to the 20 us row.
+
+With these switches the EN-low operating point of one regulator at no load,
+with EN at 0 V and at 0.3 V, converges at all five corners with the default
+options (scratch runs on the schematic). Most corners still need dynamic
+gmin stepping. When a step fails, the warnings point at the internal nodes
+of the rppd divider, and an ideal 120 kOhm divider converged in every case
+tried. The nodes inside the undervoltage stack were first left floating in
+sleep, and the operating point then failed at tt, so the stack's switch was
+moved to its top and the stack now rests at GND.
+
+The options now hold only ``reltol=1e-4 abstol=1e-10 chgtol=1e-15
+method=gear``. Run the startup bench at all five corners after any change to
+the error amplifier or the feedback stage, because the operating point with
+EN low is the first thing that it checks.
+
+Results
+~~~~~~~
+
+The table gives ``signoff sim signoff/schtill.toml startup --schematic`` with
+the retuned error amplifier, without rshunt or raised iteration limits.
+The schematic view is used because the drawn schtill_ea and schtill_ccfb do
+not contain the shutdown switches yet. Peaks are in V and times in us.
+
+=========  =====  ============  =========  ========  ========  ==========
+corner     load   first enable  re-enable  10 us     200 us    t_settle
+=========  =====  ============  =========  ========  ========  ==========
+tt         none   1.2033        1.2004     1.2033    1.2054    8.48
+tt         10 mA  1.2440        1.2437     1.2439    1.1984    4.73
+ss_cold    none   1.1996        1.4883     1.1996    1.1996    10.13
+ss_cold    10 mA  1.2790        1.2780     1.2790    1.2804    5.40
+ss_hot     none   1.2019        1.3241     1.2019    1.2054    7.89
+ss_hot     10 mA  1.2576        1.2566     1.2576    1.1952    4.90
+ff_cold    none   1.2037        1.2030     1.2037    1.2072    8.80
+ff_cold    10 mA  1.2261        1.2261     1.2261    1.2042    4.63
+ff_hot     none   1.2079        1.2030     1.2655    1.2056    5.83
+ff_hot     10 mA  1.2335        1.2337     1.2513    1.1988    3.75
+=========  =====  ============  =========  ========  ========  ==========
+
+Every operating point converged and every supply ramp stays below 1.32 V.
+The no-load re-enable misses at ss_cold (1.4883 V) and ss_hot (1.3241 V).
+A scratch run of the EN edges on the netlists without this section's
+changes, with rshunt, gave 1.3429 V at ss_cold, so holding X and N1 at VIN adds about
+0.15 V there. N1 held at GND instead left the output outside the band 20 us
+after the edge at ss_cold. With 10 mA the output is fully discharged while
+EN is low, so the re-enable is a second start from 0 V.
+
+With the error amplifier of the first cut and the same changes, every case
+at every corner stayed at or below 1.2754 V, the re-enable at or below
+1.2511 V, and the slowest start took 15.50 us (10 mA, ss_hot).
+
+With the drawn cells in the default view, the EN-low operating point at tt,
+no load, falls back to a transient and the bench voids its run, because the
+extracted schtill_ea and schtill_ccfb lack the switches above.

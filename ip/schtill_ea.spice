@@ -45,4 +45,12 @@ xswp sw X VIN VIN sg13_hv_pmos w=5u l=8u  ; 1/8 of the mirror diode, about 0.5 u
 xswn sw ISNS GND GND sg13_hv_nmos w=4u l=1u ng=2  ; 2 of 8 sense units, overtakes xswp near 1.2 mA of load
 xswd sw SHDN GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, opens the switch in shutdown
 
+* shutdown holds
+xhx X shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds the mirror at VIN while SHDN is high, no current
+xh1 N1 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, so stage 2 and the pull-up agree on G
+xht tail shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, puts both pair devices off
+xhr1 r1 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhx, for the clamp replica
+xhr2 r2 shdnb VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; as xhr1, so the clamp device is off
+xhs ISNS SHDN GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds the sense diode at GND
+
 .ends schtill_ea
