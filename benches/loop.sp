@@ -24,6 +24,10 @@ vtian_fb fb inn dc 0 ac {acv_fb}
 itian_fb 0 inn dc 0 ac {aci_fb}
 
 .control
+* Find the operating point by a 100 us transient from the full supply, which
+* passes the enable logic and the start-up as in use; Newton, gmin and source
+* stepping can each end in a state where the regulator is still off.
+optran 0 0 0 10n 100u 0
 set wr_singlescale
 set wr_vecnames
 

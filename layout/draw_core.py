@@ -33,6 +33,14 @@ SIZES = {
     "ccfb.xcp": ("pmosHV", "10u", "0.45u", 2, 1),
     "ccfb.xcl": ("pmosHV", "10u", "0.45u", 2, 1),
     "ccfb.rf": ("rppd", "0.5u", "197u", 4, 1),  # four straight pieces in series
+    "ccfb.xsdp": ("pmosHV", "0.5u", "20u", 1, 1),
+    "ccfb.xsdn": ("nmosHV", "2u", "2u", 1, 1),
+    "ccfb.xsip": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ccfb.xsin": ("nmosHV", "0.5u", "0.5u", 1, 1),
+    "ccfb.xhn": ("nmosHV", "0.5u", "0.5u", 1, 1),
+    "ccfb.xhp": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ccfb.xhc": ("nmosHV", "0.5u", "0.5u", 1, 1),
+    "ccfb.xhm": ("pmosHV", "0.5u", "0.5u", 1, 1),
     # schtill_pass
     "pass.xpass": ("pmosHV", "1800u", "0.45u", 180, 2),  # two halves around the sense device
     "pass.xsense": ("pmosHV", "3u", "0.45u", 1, 1),
@@ -62,6 +70,12 @@ SIZES = {
     "ea.xswp": ("pmosHV", "5u", "8u", 1, 1),
     "ea.xswn": ("nmosHV", "4u", "1u", 2, 1),
     "ea.xswd": ("nmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xhx": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xh1": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xht": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xhr1": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xhr2": ("pmosHV", "0.5u", "0.5u", 1, 1),
+    "ea.xhs": ("nmosHV", "0.5u", "0.5u", 1, 1),
 }
 
 LAYERS = {
@@ -373,9 +387,11 @@ def draw_ccfb(layout):
     drawing = Drawing(layout, "schtill_ccfb")
     draw_row(drawing, [
         ("p", [("ccfb.xbn", "dn", "PB", "VIN"), ("ccfb.xp1", "dp", "IN_P", "VIN"), ("ccfb.xp2", "G", "dp", "VIN"),
-               ("ccfb.xcp", "cm", "cm", "VIN"), ("ccfb.xcl", "G", "cm", "VIN")]),
+               ("ccfb.xcp", "cm", "cm", "VIN"), ("ccfb.xcl", "G", "cm", "VIN"), ("ccfb.xsdp", "sd", "NB", "PB"),
+               ("ccfb.xsip", "sdb", "sd", "VIN"), ("ccfb.xhp", "dp", "sdb", "VIN"), ("ccfb.xhm", "cm", "sdb", "VIN")]),
         ("n", [("ccfb.xbp", "dp", "NB", "GND"), ("ccfb.xn1", "dn", "IN_N", "GND"), ("ccfb.xn2", "G", "dn", "GND"),
-               ("ccfb.xcd", "IN_C", "IN_C", "GND"), ("ccfb.xcm", "cm", "IN_C", "GND")]),
+               ("ccfb.xcd", "IN_C", "IN_C", "GND"), ("ccfb.xcm", "cm", "IN_C", "GND"), ("ccfb.xsdn", "sd", "NB", "GND"),
+               ("ccfb.xsin", "sdb", "sd", "GND"), ("ccfb.xhn", "dn", "sd", "GND"), ("ccfb.xhc", "IN_C", "sd", "GND")]),
         ("r", [("ccfb.rf", "IN_N", "dn"), ("ccfb.rf", "IN_P", "dp")]),
     ])
     drawing.route(["VIN", "GND", "IN_N", "IN_P", "IN_C", "G", "NB", "PB"])
@@ -427,7 +443,9 @@ def draw_ea(layout):
         ("p", [*centroid(("ea.xldx", "X", "X", "VIN"), ("ea.xld1", "N1", "X", "VIN"), "VIN"),
                ("ea.xcs", "G", "N1", "VIN"), ("ea.xrep1", "r1", "r1", "VIN"), ("ea.xrep2", "r2", "r2", "r1"),
                ("ea.xclamp", "GND", "r2", "N1"), ("ea.xshp", "shdnb", "SHDN", "VIN"), ("ea.xpull", "G", "shdnb", "VIN"),
-               ("ea.xswp", "sw", "X", "VIN")]),
+               ("ea.xswp", "sw", "X", "VIN"), ("ea.xhx", "X", "shdnb", "VIN"), ("ea.xh1", "N1", "shdnb", "VIN"),
+               ("ea.xht", "tail", "shdnb", "VIN"), ("ea.xhr1", "r1", "shdnb", "VIN"),
+               ("ea.xhr2", "r2", "shdnb", "VIN")]),
     ])
     upper_tracks = upper.route([])
     drawing.cell.insert(pya.DCellInstArray(upper.cell.cell_index(), pya.DTrans()))
@@ -440,7 +458,8 @@ def draw_ea(layout):
                ("ea.xtail", "tail", "NB", "GND"), ("ea.xsd", "ISNS", "ISNS", "GND"), ("ea.xtrk", "tail", "ISNS", "GND"),
                ("ea.xtrx", "X", "ISNS", "GND"), ("ea.xtr1", "N1", "ISNS", "GND"), ("ea.xsink", "G", "NB", "GND"),
                ("ea.xrepb", "r2", "NB", "GND"), ("ea.xshn", "shdnb", "SHDN", "GND"),
-               ("ea.xcsw", "N1S", "sw", "N1"), ("ea.xswn", "sw", "ISNS", "GND"), ("ea.xswd", "sw", "SHDN", "GND")]),
+               ("ea.xcsw", "N1S", "sw", "N1"), ("ea.xswn", "sw", "ISNS", "GND"), ("ea.xswd", "sw", "SHDN", "GND"),
+               ("ea.xhs", "ISNS", "SHDN", "GND")]),
         ("r", [("ea.xrsw", "N1S", "N1")]),
     ])
     lower_tracks = lower.route([])
