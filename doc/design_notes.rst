@@ -80,8 +80,10 @@ With EN low the operating point did not converge, because the feedback stage,
 the slope clamp and the pair's tail float. ngspice fell back to a transient
 operating point that left VOUT at 0.29 V, which failed the startup bench's
 EN-low hold. At ss, 85 C and 1 mA the loop bench's operating point also
-failed with 'timestep too small'. The sign-off options now add rshunt=1e12
-(1 pA at 1 V on every node) and raise itl1 and itl2.
+failed with 'timestep too small'. The first cut's options added rshunt=1e12
+(1 pA at 1 V on every node) and raised itl1 and itl2. The second cut gives
+every node a level in shutdown instead and removes them (see Start-up and
+shutdown).
 
 Bias block
 ~~~~~~~~~~
@@ -236,8 +238,10 @@ Supply rejection at 1.5 V
 
 Row 4 now holds at 2.0 and 2.5 V at every corner and at 1.5 V at ss_cold and
 ff_cold, and misses at 1.5 V at tt, ss_hot and ff_hot (figures in the README).
-The open-loop figure that psr prints beside it (psr_open_10k_db, main loop
-broken at FB to INN) gives the reason. At 1.5 V and 10 mA the pass device is in
+The open-loop rejection gives the reason. It was measured on a second copy in
+the psr bench with its main loop broken at FB to INN by 1 kH and 1 F, in
+``signoff sim`` runs of the schematic with the first cut's options (rshunt and
+the raised iteration limits, Newton operating point). At 1.5 V and 10 mA the pass device is in
 triode and G does not follow VIN at 10 kHz, so a supply ripple moves Vsg as
 well as Vsd and reaches the output amplified by (gm + gds) / (gds + 1/R), about
 2.5 at ss_hot (+9.5 dB open loop, +4.3 dB at tt). At 2.0 and 2.5 V the same
@@ -278,8 +282,24 @@ against 1/8 of a bias unit) was tried. It held N1 closer to the stage-2
 working point, which kept stage 2 on and slowed start-up (0.67 V at 14 us at
 ss_cold), so it was not kept.
 
-Operating point of the loop bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Operating points of the AC benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without rshunt and the raised iteration limits, Newton, gmin and source
+stepping failed on the regulating psr and loop decks too, and ngspice's
+fallback, a 10 us transient, ended before the undervoltage hold (about 8 us of
+filter) had let the regulator go. The operating point was then the regulator
+switched off (VOUT near 0 V, 77 to 79 dB of "rejection"). Node sets on VOUT,
+FB, the bias and the enable logic did not hold through gmin stepping. Both
+decks now find their operating point by a 100 us transient from the full
+supply (``optran 0 0 0 10n 100u 0``), which passes the enable logic and the
+start-up as in use. The open-loop copy could not stay in the psr bench: with
+1 kH and 1 F in its loop it cannot settle in 100 us, and with small values in
+the transient the AC analysis, which finds its own operating point, fell back
+to the regulator switched off. Its figure is now a scratch measurement only.
+
+Loop bench load
+~~~~~~~~~~~~~~~
 
 With the new core the loop bench's operating point at some loads (100 and
 300 uA at tt and ff_cold) fell back to a transient operating point that left

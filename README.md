@@ -84,7 +84,7 @@ make crossings  # the regulator's benches at the crossings outside the specifica
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr bench prints, beside the rejection, the open-loop rejection of a copy whose main loop is broken at FB to INN by 1 kH and 1 F, as a design aid.
+The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr and loop benches find their operating point by a 100 us transient from the full supply, because Newton, gmin and source stepping can end with the regulator still off.
 
 ## Documents
 
