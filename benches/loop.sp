@@ -24,7 +24,7 @@ vtian_fb fb inn dc 0 ac {acv_fb}
 itian_fb 0 inn dc 0 ac {aci_fb}
 
 .control
-* Find every operating point by a 100 us transient from the full supply, which
+* Find every operating point by a 60 us transient from the full supply, which
 * passes the enable logic and the start-up as in use; Newton, gmin and source
 * stepping can each end in a state where the regulator is still off. A reset
 * restores ngspice's own settings, so optran follows each one.
@@ -50,12 +50,12 @@ foreach load 0 1e-05 1.438e-05 2.069e-05 2.976e-05 4.281e-05 6.158e-05 8.859e-05
   alterparam acv_vpt = 1
   alterparam aci_vpt = 0
   reset
-  optran 0 0 0 100n 80u 0
+  optran 0 0 0 10n 60u 0
   ac dec 40 10 3g
   alterparam acv_vpt = 0
   alterparam aci_vpt = 1
   reset
-  optran 0 0 0 100n 80u 0
+  optran 0 0 0 10n 60u 0
   ac dec 40 10 3g
   wrdata tian_vpt_{$tag}.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)
   destroy all
@@ -65,12 +65,12 @@ foreach load 0 1e-05 1.438e-05 2.069e-05 2.976e-05 4.281e-05 6.158e-05 8.859e-05
   alterparam acv_fb = 1
   alterparam aci_fb = 0
   reset
-  optran 0 0 0 100n 80u 0
+  optran 0 0 0 10n 60u 0
   ac dec 40 10 3g
   alterparam acv_fb = 0
   alterparam aci_fb = 1
   reset
-  optran 0 0 0 100n 80u 0
+  optran 0 0 0 10n 60u 0
   ac dec 40 10 3g
   wrdata tian_fb_{$tag}.dat ac1.v(fb) ac1.v(inn) ac1.i(vtian_fb) ac2.v(fb) ac2.v(inn) ac2.i(vtian_fb)
   destroy all

@@ -4,9 +4,13 @@ Design review
 Before design work, concrete cases were worked through the plan by hand and
 with a small-signal model (no SPICE was run then). The table keeps each fault
 that was shown, the fix that the plan took, and the test or run that covers
-it with its result now. Results are from the schematic (no layout is drawn
-yet) in the whole ``signoff run`` of this configuration unless the entry
-names another run.
+it with its result. R1 to R8 and C1 give the result of the first cut's
+``signoff run`` on the schematic. R9 to R16 were found after the first cut
+landed, and their results come from the second cut's ``signoff run`` of
+signoff/schtill.toml in CI, with the amplifier, the feedback stage, the
+capacitors and the pass device taken from their extracted layouts, unless the
+entry names another run. The README gives the second cut's figures for every
+row.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +111,103 @@ names another run.
      - startup bench at every corner. At tt the re-enable peaks at 1.200 V.
        At ss_cold it peaks at 1.331 V, which is listed as unmet; the design
        notes give the cause and the two attempts so far.
+
+Second round
+------------
+
+R9 to R12 were found by simulating the first cut. R13 to R16 came from a
+review of the revised plan by hand calculation and small numerical models,
+each checked against the first cut's loop data before it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - R9
+     - At 10 mA, tt, the FB probe crosses at 93 kHz at every load, and with
+       the main loop broken the output follows a 10 kHz ripple at +0.4 dB, so
+       rejection is the loop gain at 10 kHz alone (18.6 dB at tt, 16.4 dB at
+       ss_hot, 1.5 V, against 36 dB).
+     - high
+     - A 1:600 sense device whose current is mirrored into the stage-1 tail
+       and the mirror, a fixed 20 uA stage 2, and C_N1b switched off N1 above
+       about 1 mA (design notes).
+     - psr at every corner and supply. It is met at 2.0 and 2.5 V everywhere
+       and at 1.5 V at ss_cold and ff_cold, and misses at 1.5 V at ss_hot
+       (26.4 dB), ff_hot (28.5 dB) and tt (35.6 dB), where the open loop
+       amplifies the ripple. Listed in signoff/pending. The loop bench prints
+       the FB crossing and the 10 kHz gain at 10 mA.
+   * - R10
+     - From zero load to about 90 uA the VPT return ratio passes -180
+       degrees with gain above 0 dB, so the loop is conditionally stable
+       there.
+     - medium
+     - Shown harmless by a large-signal step inside the region.
+     - light_step bench (0 to 100 uA and back, 100 ns edges) with its own
+       row light_load_step_settling, at most 10 us at every corner. Met
+       (design notes give the figures).
+   * - R11
+     - A supply ramp with EN tied to VIN lets the output follow the supply
+       well past 1.32 V before the loop takes over (1.59 V on a 10 us ramp at
+       tt).
+     - high
+     - An undervoltage hold in schtill_bias on an 8 us filtered copy of VIN,
+       so a fast ramp ends before the regulator is let go and a slow one is
+       followed.
+     - startup bench, 10 us and 200 us ramps at no load and 10 mA, counted in
+       vout_peak_v. Every ramp stays below 1.32 V at every corner (1.2655 V at
+       worst on the schematic).
+   * - R12
+     - With EN low and no load at ss_cold and ff_cold the operating point
+       fails without rshunt and starts VOUT at 0.21 V.
+     - medium
+     - A switch to a rail on every node that only off devices held in
+       shutdown (table in the design notes). rshunt and the raised itl1 and
+       itl2 are removed from the options.
+     - startup's EN-low hold at every corner without the options: converged
+       and VOUT below 50 mV. The psr and loop decks find their regulating
+       operating point by a 100 us transient, because Newton and stepping can
+       end with the regulator off.
+   * - R13
+     - Rejection at 10 kHz is at most the crossing over 10 kHz, and at ss_hot,
+       1.5 V, 10 mA the pass device in triode leaves G at the stage-2 sink's
+       floor, which halves stage 2's gain.
+     - high
+     - Crossing at least 1 MHz at ss_hot, 40 dB at 10 kHz, 46 dB DC gain, G at
+       0.3 V or more; the pass device is widened to 1800 um.
+     - loop bench at 10 mA. At ss_hot G sits at 0.43 V, but the crossing is
+       0.87 MHz, the 10 kHz gain 38.4 dB and the DC gain 43.3 dB in the
+       scratch runs of the schematic, all short of the targets.
+   * - R14
+     - The error amplifier's pair p2 = gm2 Cm / (C_N1 C_Me) does not move with
+       load, so a tracking tail alone gives about 28 degrees at 10 mA.
+     - high
+     - Stage 2 at 20 uA without degeneration, and C_N1 reduced to 3 pF above
+       about 1 mA by the switch, while 8 pF stays at light load for zero-load
+       stability.
+     - loop bench, FB probe at every load and corner, own row
+       main_loop_phase_margin (at least 45 degrees). Met.
+   * - R15
+     - At ss_hot, 1.5 V, 10 mA the sense copy reads about 1.4 times high
+       where the pass gm is lowest.
+     - medium
+     - The over-reading is bounded and the margin shown rather than held
+       near VOUT by a servo. The 1800 um pass device keeps more Vsd headroom
+       in its gate drive, and the copy now reads 1:515 at ss_hot, 1.5 V,
+       against 1:556 at tt (1.08 times high), from a scratch operating point
+       of the schematic at 10 mA.
+     - loop bench at ss_hot, 1.5 V: the FB probe's margin at 10 mA is 53.6
+       degrees in the scratch runs of the schematic.
+   * - R16
+     - A sense current in the stage-2 sink is positive feedback at G with a
+       local gain near 85.
+     - medium
+     - Not used. Stage 2 has a fixed bias, and the sense current goes only
+       into the stage-1 tail, the mirror and the C_N1b switch.
+     - netlist: xsink in schtill_ea is biased from NB alone (read in the
+       netlist).
