@@ -224,6 +224,17 @@ and 47.5 degrees at the FB probe (ff_cold, 10 mA). A 30 uA divider raised the
 ss_hot zero-load margin to 67.7 degrees but cost 10 uA of quiescent current
 and moved the worst case by only 1 degree, so the divider stays at 20 uA.
 
+The extracted core at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted cells the VPT probe reads 44.58 degrees at 127 uA at ff_cold
+(CI run at 0de1b2d), against 50.8 degrees at 100 uA on the schematic in the
+scratch runs. This is the region where Cf above 1.5 pF costs margin, now with
+the drawn wiring on G and N1 added. Cf at 1.5 pF and Cc at 6 pF gave 46.2
+degrees there on the schematic but 35.6 degrees at zero load at ss_hot, so a
+fix must move the two apart again. It was found in the last CI run of this cut
+and is listed in signoff/pending.
+
 The pass device at ss_hot, 1.5 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -334,6 +345,12 @@ Drawn core
   terminals for whole periods only.
 - The amplifier was first one row of 421.5 by 29.5 um. It is now folded into
   a PMOS row over an NMOS row.
+- The feedback stage grew from 5251 to 9435 um2 when its shutdown holds were
+  drawn, because all its devices sit in one row, each with its own terminal
+  columns, and the 20 um long xsdp lies along the row. Two stacked rows, as in
+  the amplifier, would win most of it back.
+- Every device added to the size table moves the lines of draw_pass, so the
+  layout fault's patch must be regenerated after such a change.
 
 Rule script
 ~~~~~~~~~~~

@@ -149,8 +149,8 @@ each checked against the first cut's loop data before it was taken.
      - medium
      - Shown harmless by a large-signal step inside the region.
      - light_step bench (0 to 100 uA and back, 100 ns edges) with its own
-       row light_load_step_settling, at most 10 us at every corner. Met
-       (design notes give the figures).
+       row light_load_step_settling, at most 10 us at every corner. Met, 2.96
+       us at worst (ss_hot) with 25 to 58 mV of deviation.
    * - R11
      - A supply ramp with EN tied to VIN lets the output follow the supply
        well past 1.32 V before the loop takes over (1.59 V on a 10 us ramp at
@@ -160,8 +160,9 @@ each checked against the first cut's loop data before it was taken.
        so a fast ramp ends before the regulator is let go and a slow one is
        followed.
      - startup bench, 10 us and 200 us ramps at no load and 10 mA, counted in
-       vout_peak_v. Every ramp stays below 1.32 V at every corner (1.2655 V at
-       worst on the schematic).
+       vout_peak_v. Every ramp stays below 1.32 V at every corner, 1.273 V at
+       worst. The no-load re-enable is not a ramp case and still misses (1.499
+       V at ss_cold), listed in signoff/pending.
    * - R12
      - With EN low and no load at ss_cold and ff_cold the operating point
        fails without rshunt and starts VOUT at 0.21 V.
@@ -180,9 +181,11 @@ each checked against the first cut's loop data before it was taken.
      - high
      - Crossing at least 1 MHz at ss_hot, 40 dB at 10 kHz, 46 dB DC gain, G at
        0.3 V or more; the pass device is widened to 1800 um.
-     - loop bench at 10 mA. At ss_hot G sits at 0.43 V, but the crossing is
-       0.87 MHz, the 10 kHz gain 38.4 dB and the DC gain 43.3 dB in the
-       scratch runs of the schematic, all short of the targets.
+     - loop bench at 10 mA. At ss_hot G sits at 0.43 V (scratch operating
+       point of the schematic), but the crossing is 0.861 MHz, the 10 kHz gain
+       38.39 dB and the DC gain 43.67 dB, all short of the targets. At the
+       other corners the crossing is 1.04 to 1.32 MHz and the 10 kHz gain 41.5
+       to 44.7 dB.
    * - R14
      - The error amplifier's pair p2 = gm2 Cm / (C_N1 C_Me) does not move with
        load, so a tracking tail alone gives about 28 degrees at 10 mA.
@@ -191,7 +194,8 @@ each checked against the first cut's loop data before it was taken.
        about 1 mA by the switch, while 8 pF stays at light load for zero-load
        stability.
      - loop bench, FB probe at every load and corner, own row
-       main_loop_phase_margin (at least 45 degrees). Met.
+       main_loop_phase_margin (at least 45 degrees). Met, 47.12 degrees at
+       ff_cold, 10 mA.
    * - R15
      - At ss_hot, 1.5 V, 10 mA the sense copy reads about 1.4 times high
        where the pass gm is lowest.
@@ -201,8 +205,8 @@ each checked against the first cut's loop data before it was taken.
        in its gate drive, and the copy now reads 1:515 at ss_hot, 1.5 V,
        against 1:556 at tt (1.08 times high), from a scratch operating point
        of the schematic at 10 mA.
-     - loop bench at ss_hot, 1.5 V: the FB probe's margin at 10 mA is 53.6
-       degrees in the scratch runs of the schematic.
+     - loop bench at ss_hot, 1.5 V: the FB probe's margin at 10 mA is 53.78
+       degrees.
    * - R16
      - A sense current in the stage-2 sink is positive feedback at G with a
        local gain near 85.

@@ -43,30 +43,47 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 
 ## Results
 
-Every figure below comes from the schematic (junction areas from the PDK's device models and estimated wire loads on G, VOUT and N1), simulated by `signoff run signoff/schtill.toml` on this commit at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). No layout is drawn and no model exists yet, so no figure is from an extracted layout or from the model. Worst is the worst value over the corners and conditions of the row.
+The figures below come from the CI run of `signoff run signoff/schtill.toml` on a clean clone at commit 0de1b2d, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted. No figure comes from the model, which does not exist yet. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
-| row | figure | limit | worst value | where | status |
-|---|---|---|---|---|---|
-| regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.1995 V | tt | met |
-| regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1983 to 1.2011 V | all corners | met |
-| 1 | lowest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at least 1.164 V | 1.1971 V | ss_hot, 1.5 V | met |
-| 1 | highest output, 0 to 10 mA, VIN 1.5 and 2.5 V | at most 1.236 V | 1.2016 V | ff_hot, 2.5 V | met |
-| 1 | lowest output over 20 mismatch samples | at least 1.164 V | 1.1818 V | ss_hot, 1.5 V, sample 6 | met |
-| 1 | highest output over 20 mismatch samples | at most 1.236 V | 1.2251 V | ss_hot, 2.5 V, sample 7 | met |
-| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 45.3 deg | ff_cold | met |
-| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 293 mV (233 mV at tt) | ss_hot, falling edge | unmet |
-| 3 | settling to 1% after each edge | at most 10 us | 9.75 us | ss_cold | met |
-| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5 to 2.5 V | at least 36 dB | 16.4 dB (18.6 dB at tt) | ss_hot, 1.5 V | unmet |
-| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 15.1 us | ss_hot, 10 mA | met |
-| 5 | start-up peak, first enable and re-enable from 0.8 V | at most 1.32 V | 1.331 V (1.217 V at tt) | ss_cold, no load, re-enable | unmet |
-| bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | met |
-| bias | bias reference current | at least 0.5 uA | 0.711 uA | ss_cold | met |
-| 6 | quiescent current at no load | at most 120 uA | 37.0 uA | tt | met |
-| 7 | model's phase margin against the transistors' at 1 mA | at most 6 deg | not built | | unmet |
-| stretch | supply rejection at 1 MHz | at least 20 dB | 3.49 dB | ss_hot, 1.5 V | unmet, gates nothing |
-| own | phase margin of the main loop at the FB probe | at least 45 deg | 62.6 deg | ff_hot | met |
+| row | figure | limit | worst value | where | view | status |
+|---|---|---|---|---|---|---|
+| regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.1990 V | tt | extracted | met |
+| regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1978 to 1.1990 V | all corners | extracted | met |
+| 1 | output over 0 to 10 mA at 1.5 and 2.5 V, nominal and 20 mismatch samples | 1.164 to 1.236 V | within the limits (figures in the run's report) | all corners | extracted | met |
+| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 44.58 deg (58.0 deg at tt) | ff_cold, 127 uA | extracted | unmet |
+| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 223 mV (145 to 154 mV at tt) | ss_hot, rising edge | extracted | unmet |
+| 3 | settling to 1% after each edge | at most 10 us | 6.21 us | ss_hot | extracted | met |
+| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5, 2.0 and 2.5 V | at least 36 dB | 26.4 dB (35.6 dB at tt) | ss_hot, 1.5 V | extracted | unmet |
+| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 9.44 us | ss_cold, no load | extracted | met |
+| 5 | start-up peak: EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps with EN tied to VIN | at most 1.32 V | 1.499 V on the re-enable (1.273 V for every other case) | ss_cold, no load | extracted | unmet |
+| bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | extracted | met |
+| bias | bias reference current | at least 0.5 uA | 0.7115 uA | ss_cold | extracted | met |
+| 6 | quiescent current at no load | at most 120 uA | 61.6 uA | tt | extracted | met |
+| 7 | model's phase margin against the transistors' at 1 mA | at most 6 deg | not built | | | unmet |
+| stretch | supply rejection at 1 MHz | at least 20 dB | 0.34 dB | ss_hot, 1.5 V | extracted | unmet, gates nothing |
+| own | phase margin of the main loop at the FB probe | at least 45 deg | 47.12 deg | ff_cold, 10 mA | extracted | met |
+| own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 2.96 us | ss_hot | extracted | met |
 
-Rows marked unmet are listed in signoff/pending with their figure and reason. The loop bench prints, for each of the 21 loads, the phase and gain margins at both probes, the unity-gain frequency, and the Q of the non-dominant pair where the fit finds a complex one.
+At 10 mA the loop bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat):
+
+| corner | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
+|---|---|---|---|---|
+| tt | 58.04 deg (88.6 uA) | 1.122 MHz | 42.57 dB | 74.70 dB |
+| ss_cold | 63.15 deg (61.6 uA) | 1.038 MHz | 41.46 dB | 53.45 dB |
+| ss_hot | 54.14 deg (0) | 0.861 MHz | 38.39 dB | 43.67 dB |
+| ff_cold | 44.58 deg (127 uA) | 1.318 MHz | 44.72 dB | not flat at 10 Hz |
+| ff_hot | 50.12 deg (183 uA) | 1.165 MHz | 43.05 dB | not flat at 10 Hz |
+
+| drawn cell | area | DRC | LVS |
+|---|---|---|---|
+| schtill_ea | 21961 um2 (310.2 x 70.8 um) | no violation | 31 devices, 11 ports match |
+| schtill_ccfb | 9435 um2 (144.2 x 65.4 um) | no violation | 20 devices, 8 ports match |
+| schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
+| schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
+
+The cell areas, DRC and LVS come from `signoff run signoff/schtill_{cell}.toml` on commit ad38839 (the drawing has not changed since). The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells.
+
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. Note that the CI run at 0de1b2d ended SIGNOFF FAIL, because row 2 at ff_cold on the extracted cells was not yet on the pending list; it was added after that run, and CI has not been run again since.
 
 ## Using it
 
