@@ -23,10 +23,11 @@ ss_passives_bcs    ss       1.8 V  27 C    bcs        bcs
 Results
 -------
 
-Only reg and bias_start have been run at the crossings on this design, at
-commit 0de1b2d with the commands below. psr, step, light_step, startup and loop were started once
-and stopped before they finished, to leave the machine to the CI run, so they
-have no figures yet and the crossings stay listed in signoff/pending.
+reg, bias_start, step and light_step have been run at the crossings on this
+design (the working tree of commit 0de1b2d, with the commands below). psr,
+startup and loop were started and stopped before they finished, to leave the
+machine to the CI run, so they have no figures yet, and the crossings stay
+listed in signoff/pending.
 
 =================  ============================  ===============  ================
 case               reg, VOUT at 1 mA (V)         bias, t_up (us)  bias, iref (uA)
@@ -39,10 +40,26 @@ ss_passives_bcs    1.1992                        0                1.180
 =================  ============================  ===============  ================
 
 Every case regulates within 1.164 to 1.236 V, and the bias starts with the
-supply ramp and stays above 0.5 uA, so no block stopped working and no row of
-these two benches is missed.
+supply ramp and stays above 0.5 uA.
+
+=================  =========================  ==========  ==========================
+case               step, deviation (mV)       step, 1%    light step, 1% (us)
+=================  =========================  ==========  ==========================
+ss_cold_2v5        110 and 135                2.65 us     0.48
+ff_cold_1v5        107 and 122                3.00 us     not finished in 30 minutes
+ff_hot_1v5         156 and 165                4.36 us     2.06
+ff_passives_wcs    161 and 163                4.45 us     1.69
+ss_passives_bcs    129 and 146                4.20 us     1.28
+=================  =========================  ==========  ==========================
+
+The load step stays within row 3 (180 mV, 10 us) in every case. The light
+step at ff_cold_1v5 did not finish within its 30 minutes, which counts as a
+failed case, not a pass. It is listed in signoff/pending and has not been
+looked into yet.
 
 The runs were made with::
 
     signoff sim crossings/schtill_crossings.toml reg
     signoff sim crossings/schtill_crossings.toml bias_start
+    signoff sim crossings/schtill_crossings.toml step
+    signoff sim crossings/schtill_crossings.toml light_step
