@@ -81,9 +81,9 @@ At 10 mA the loop bench prints the main loop's crossing at the FB probe, its gai
 | schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
 | schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
 
-The cell areas, DRC and LVS come from `signoff run signoff/schtill_{cell}.toml` on commit ad38839 (the drawing has not changed since). The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells.
+The cell areas, DRC and LVS come from `signoff run signoff/schtill_{cell}.toml` on a clean clone of commit b803965, where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells.
 
-Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. Note that the CI run at 0de1b2d ended SIGNOFF FAIL, because row 2 at ff_cold on the extracted cells was not yet on the pending list; it was added after that run, and CI has not been run again since.
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. Note that the CI run at 0de1b2d (2852 s) ended SIGNOFF FAIL, because row 2 at ff_cold on the extracted cells was not yet on the pending list. It was added after that run, and the whole of CI has not been run again since.
 
 ## Using it
 
