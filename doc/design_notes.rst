@@ -227,13 +227,34 @@ and moved the worst case by only 1 degree, so the divider stays at 20 uA.
 The extracted core at ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the extracted cells the VPT probe reads 44.58 degrees at 127 uA at ff_cold
+On the extracted cells the VPT probe read 44.58 degrees at 127 uA at ff_cold
 (CI run at 0de1b2d), against 50.8 degrees at 100 uA on the schematic in the
-scratch runs. This is the region where Cf above 1.5 pF costs margin, now with
-the drawn wiring on G and N1 added. Cf at 1.5 pF and Cc at 6 pF gave 46.2
-degrees there on the schematic but 35.6 degrees at zero load at ss_hot, so a
-fix must move the two apart again. It was found in the last CI run of this cut
-and is listed in signoff/pending.
+scratch runs. This is the region where Cf above 1.5 pF costs margin. Cf at
+1.5 pF and Cc at 6 pF gave 46.2 degrees there on the schematic but 35.6
+degrees at zero load at ss_hot, so the compensation was left alone and the
+drawn wiring was looked at instead.
+
+Scratch loop runs at ff_cold, 127 uA, with one extracted cell at a time put
+back to its schematic gave 44.4 (schtill_ea), 44.5 (schtill_comp), 45.6
+(schtill_pass) and 50.1 degrees (schtill_ccfb). In the feedback stage's
+extracted netlist, dropping the junction areas changed nothing, dropping the
+wiring capacitance gave 51.7 degrees, and dropping only the capacitance on dn
+and dp (the two 100 kOhm nodes that set the feedback stage's pole) also gave
+51.7 degrees. The attempts, each a scratch loop run of the extracted cells at
+ff_cold and 127 uA:
+
+1. The row reordered so that dn and dp sit beside the two resistors (the
+   devices on those nets at the inner ends of the PMOS and NMOS groups, the
+   resistors between the groups): 46.1 degrees. IN_P to dp fell from 15.3 to
+   5.5 fF, GND to dn stayed at 16 fF.
+2. Each 197 um resistor folded into ten pieces of 19.7 um in place of four of
+   49.25 um. The resistors had set the cell's height, so every Metal4 column
+   up to the tracks was about 50 um long. The cell went from 146.2 x 65.4 um
+   to 165.4 x 35.9 um (5934 um2), GND to dn fell to 10.6 fF, and the probe
+   read 47.3 degrees at 127 uA, 48.1 at 62 uA and 47.9 at 183 uA (kept).
+
+At ff_hot the same cell gives 52.3 degrees at 183 uA. The CI run gives the
+figures at every load.
 
 The pass device at ss_hot, 1.5 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -347,8 +368,8 @@ Drawn core
   a PMOS row over an NMOS row.
 - The feedback stage grew from 5251 to 9435 um2 when its shutdown holds were
   drawn, because all its devices sit in one row, each with its own terminal
-  columns, and the 20 um long xsdp lies along the row. Two stacked rows, as in
-  the amplifier, would win most of it back.
+  columns, and the 20 um long xsdp lies along the row. Folding its resistors
+  into shorter pieces (above) brought it to 5934 um2.
 - Every device added to the size table moves the lines of draw_pass, so the
   layout fault's patch must be regenerated after such a change.
 

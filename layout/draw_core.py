@@ -32,7 +32,7 @@ SIZES = {
     "ccfb.xcm": ("nmosHV", "10u", "1u", 2, 1),
     "ccfb.xcp": ("pmosHV", "10u", "0.45u", 2, 1),
     "ccfb.xcl": ("pmosHV", "10u", "0.45u", 2, 1),
-    "ccfb.rf": ("rppd", "0.5u", "197u", 4, 1),  # four straight pieces in series
+    "ccfb.rf": ("rppd", "0.5u", "197u", 10, 1),  # ten straight pieces in series, about as tall as the devices
     "ccfb.xsdp": ("pmosHV", "0.5u", "20u", 1, 1),
     "ccfb.xsdn": ("nmosHV", "2u", "2u", 1, 1),
     "ccfb.xsip": ("pmosHV", "0.5u", "0.5u", 1, 1),
@@ -385,14 +385,14 @@ def draw_comp(layout):
 
 def draw_ccfb(layout):
     drawing = Drawing(layout, "schtill_ccfb")
-    draw_row(drawing, [
-        ("p", [("ccfb.xbn", "dn", "PB", "VIN"), ("ccfb.xp1", "dp", "IN_P", "VIN"), ("ccfb.xp2", "G", "dp", "VIN"),
-               ("ccfb.xcp", "cm", "cm", "VIN"), ("ccfb.xcl", "G", "cm", "VIN"), ("ccfb.xsdp", "sd", "NB", "PB"),
-               ("ccfb.xsip", "sdb", "sd", "VIN"), ("ccfb.xhp", "dp", "sdb", "VIN"), ("ccfb.xhm", "cm", "sdb", "VIN")]),
-        ("n", [("ccfb.xbp", "dp", "NB", "GND"), ("ccfb.xn1", "dn", "IN_N", "GND"), ("ccfb.xn2", "G", "dn", "GND"),
-               ("ccfb.xcd", "IN_C", "IN_C", "GND"), ("ccfb.xcm", "cm", "IN_C", "GND"), ("ccfb.xsdn", "sd", "NB", "GND"),
-               ("ccfb.xsin", "sdb", "sd", "GND"), ("ccfb.xhn", "dn", "sd", "GND"), ("ccfb.xhc", "IN_C", "sd", "GND")]),
-        ("r", [("ccfb.rf", "IN_N", "dn"), ("ccfb.rf", "IN_P", "dp")]),
+    draw_row(drawing, [  # dn and dp (100 kOhm nodes) gathered round the resistors, for short tracks
+        ("p", [("ccfb.xcp", "cm", "cm", "VIN"), ("ccfb.xcl", "G", "cm", "VIN"), ("ccfb.xhm", "cm", "sdb", "VIN"),
+               ("ccfb.xsip", "sdb", "sd", "VIN"), ("ccfb.xsdp", "sd", "NB", "PB"), ("ccfb.xhp", "dp", "sdb", "VIN"),
+               ("ccfb.xp2", "G", "dp", "VIN"), ("ccfb.xp1", "dp", "IN_P", "VIN"), ("ccfb.xbn", "dn", "PB", "VIN")]),
+        ("r", [("ccfb.rf", "dp", "IN_P"), ("ccfb.rf", "IN_N", "dn")]),
+        ("n", [("ccfb.xn1", "dn", "IN_N", "GND"), ("ccfb.xn2", "G", "dn", "GND"), ("ccfb.xhn", "dn", "sd", "GND"),
+               ("ccfb.xbp", "dp", "NB", "GND"), ("ccfb.xsdn", "sd", "NB", "GND"), ("ccfb.xsin", "sdb", "sd", "GND"),
+               ("ccfb.xhc", "IN_C", "sd", "GND"), ("ccfb.xcd", "IN_C", "IN_C", "GND"), ("ccfb.xcm", "cm", "IN_C", "GND")]),
     ])
     drawing.route(["VIN", "GND", "IN_N", "IN_P", "IN_C", "G", "NB", "PB"])
     return drawing
