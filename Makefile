@@ -57,3 +57,14 @@ crossings: gds
 		echo "== $$bench at the crossings"; \
 		$(SIGNOFF) sim crossings/schtill_crossings.toml $$bench || status=1; \
 	done; exit $$status
+
+# Long records outside CI, each written under runs/ with its command and commit, a failed one too
+MISMATCH_SAMPLES := 300
+MISMATCH_SIM := $(SIGNOFF) sim signoff/schtill.toml dc --corner tt --samples $(MISMATCH_SAMPLES)
+
+.PHONY: record-mismatch
+record-mismatch: gds
+	@mkdir -p build runs
+	@status=0; $(MISMATCH_SIM) > build/record_mismatch.log 2>&1 || status=$$?; \
+	$(PYTHON) -m schtill.records mismatch build/signoff/schtill.sim.dc/spec/values.csv \
+		--samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_SIM)" --status $$status --out runs/mismatch_dc_tt.md
