@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff clean model
 
 all: test
 
@@ -32,6 +32,15 @@ signoff: gds
 
 clean:
 	rm -rf build spec
+
+# Compile the Verilog-A model; the model bench compiles its own copy in its run folder
+OPENVAF ?= openvaf
+
+model: build/schtill_ldo.osdi
+
+build/schtill_ldo.osdi: model/schtill_ldo.va
+	@mkdir -p build
+	$(OPENVAF) model/schtill_ldo.va -o $@
 
 # Draw the core cells from the kit's PCells
 GDS_DIR ?= build/gds
