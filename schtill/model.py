@@ -1,4 +1,4 @@
-# Model bench: characterise the blocks, fit and check the Verilog-A model
+# Model bench of the Verilog-A macromodel
 
 import argparse
 import math
@@ -37,7 +37,6 @@ PASS_VSD_SPAN = 0.2
 SWITCH_RMS_LIMIT = 0.25
 VOUT_BAND = (1.164, 1.236)
 BOLTZMANN_OVER_Q = 8.617333262e-5
-TIMEOUT_S = 1500
 
 # Nodes of schtill_core read at each closed-loop operating point
 CORE_NODES = ("vout", "fb", "vref", "xcore.x", "xcore.n1", "xcore.n1s", "xcore.g", "xcore.isns",
@@ -139,11 +138,7 @@ def start_deck(directory, name, text):
 def finish_deck(started):
     process, log, path = started
     try:
-        code = process.wait(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise ModelError(f"{path}: ngspice ran past {TIMEOUT_S} s and was stopped") from None
+        code = process.wait()
     finally:
         log.close()
     with open(path) as handle:
@@ -177,11 +172,12 @@ def deck_head(run, title):
     return f"schtill model bench: {title}\n.include {run.header}\n.include {run.netlist}\n"
 
 
-def bench_sources(run):
+def bench_sources():
+    # Supply, reference and enable as in the benches, from the header's parameters
     return (
-        f"vin vin 0 dc {run.vdd} ac {{acvin}}\n"
-        f"vref refsrc 0 {run.vref}\nrref refsrc vref 10k\n"
-        f"ven ensrc 0 {run.ven}\nren ensrc en 1k\n"
+        "vin vin 0 dc {vdd} ac {acvin}\n"
+        "vref refsrc 0 {vref}\nrref refsrc vref 10k\n"
+        "ven ensrc 0 {ven}\nren ensrc en 1k\n"
         "xcload vout 0 cap_cmim w=258.2u l=258.2u\n"
         "bload vout 0 i={iload}*0.5*(1 + tanh((v(vout) - 0.8)/0.05))\n"
     )
@@ -190,7 +186,7 @@ def bench_sources(run):
 def core_op_deck(run):
     lines = [deck_head(run, "closed-loop operating points of schtill_core"),
              f".include {os.path.join(ROOT, 'ip', 'schtill_core.spice')}",
-             ".param iload=0 acvin=0", bench_sources(run),
+             ".param iload=0 acvin=0", bench_sources(),
              "xcore vin 0 en vref vout vout fb fb schtill_core",
              ".control"]
     # A transient from the full supply finds each operating point, as in the loop bench
@@ -237,7 +233,7 @@ def tian_deck(run, instance, load, extra="", title="Tian probes at 1 mA"):
     return "\n".join([
         deck_head(run, title), extra,
         f".param iload={load:.6g} acvin=0 acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0",
-        bench_sources(run), instance,
+        bench_sources(), instance,
         "vtian_vpt vpt vout dc 0 ac {acv_vpt}", "itian_vpt 0 vout dc 0 ac {aci_vpt}",
         "vtian_fb fb inn dc 0 ac {acv_fb}", "itian_fb 0 inn dc 0 ac {aci_fb}",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -256,7 +252,7 @@ def psr_deck(run, instance, extra=""):
     # Same definition as the psr bench, at 10 mA
     return "\n".join([
         deck_head(run, "supply rejection of the model at 10 mA"), extra,
-        ".param iload=0 acvin=1", bench_sources(run), instance, "rload vout 0 120",
+        ".param iload=0 acvin=1", bench_sources(), instance, "rload vout 0 120",
         ".control", "optran 0 0 0 10n 100u 0", "op", "let vout_dc = v(vout)", "print vout_dc",
         "save v(vout)", "ac dec 20 100 10meg",
         f"meas ac gain_1m find vdb(vout) at={PSR_HZ:g}", "print gain_1m", ".endc", ".end", ""])
@@ -540,21 +536,21 @@ class Fitted:
 
 def fit_model(run, ops, admittances, pass_sweep, divider):
     fitted = Fitted()
-    p = fitted.parameters
+    values = fitted.parameters
     probe = LOADS.index(PROBE_LOAD)
     full = LOADS.index(PSR_LOAD)
-    ea, ccfb, comp, pas = (admittances[name] for name in ("schtill_ea", "schtill_ccfb", "schtill_comp", "schtill_pass"))
+    ea, ccfb, comp, pass_block = (admittances[name] for name in ("schtill_ea", "schtill_ccfb", "schtill_comp", "schtill_pass"))
     op = ops[PROBE_LOAD]
 
     # Divider
     rdiv, kdiv = divider
-    p["rdiv"], p["kdiv"] = rdiv, kdiv
+    values["rdiv"], values["kdiv"] = rdiv, kdiv
     ipass = {load: load + ops[load]["vout"] / rdiv for load in LOADS}
 
     # Working point
-    p["vin0"] = run.vdd
-    p["vx0"], p["vn10"], p["vg0"] = op["xcore.x"], op["xcore.n1"], op["xcore.g"]
-    p["vinn0"], p["vinp0"] = op["xcore.in_n"], op["xcore.in_p"]
+    values["vin0"] = run.vdd
+    values["vx0"], values["vn10"], values["vg0"] = op["xcore.x"], op["xcore.n1"], op["xcore.g"]
+    values["vinn0"], values["vinp0"] = op["xcore.in_n"], op["xcore.in_p"]
 
     # Stage 1, mirror node and stage 2, with a line through 1 mA and 10 mA
     def entry(getter):
@@ -582,63 +578,63 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
     for name, getter, sign in checks:
         intercept, slope = entry(getter)
         check_sign(f"{name} at 1 mA", getter(ea[probe]), sign)
-        p[name], p[f"{name}_load"] = intercept, slope
+        values[name], values[f"{name}_load"] = intercept, slope
 
     for name, getter in (("g2", g2_of), ("g2s", g2s_of)):
         intercept, slope = line_through(ipass[PROBE_LOAD], getter(probe), ipass[PSR_LOAD], getter(full))
-        p[name], p[f"{name}_load"] = intercept, slope
+        values[name], values[f"{name}_load"] = intercept, slope
     check_sign("g2 at 1 mA", g2_of(probe), 1)
 
     # Node capacitances of the stages at 1 mA, comp capacitors apart
     y = ea[probe]
-    p["cx"] = max(y.capacitance("X", "X"), 0.0)
-    p["cgd2"] = max(-y.capacitance("N1", "G"), 0.0)
-    p["c1"] = max(y.capacitance("N1", "N1") - p["cgd2"] + y.capacitance("N1", "N1S"), 0.0)
-    p["cn1s"] = max(y.capacitance("N1S", "N1S") + y.capacitance("N1S", "N1"), 0.0)
-    p["c2"] = max(y.capacitance("G", "G") - p["cgd2"] + ccfb[probe].capacitance("G", "G"), 0.0)
+    values["cx"] = max(y.capacitance("X", "X"), 0.0)
+    values["cgd2"] = max(-y.capacitance("N1", "G"), 0.0)
+    values["c1"] = max(y.capacitance("N1", "N1") - values["cgd2"] + y.capacitance("N1", "N1S"), 0.0)
+    values["cn1s"] = max(y.capacitance("N1S", "N1S") + y.capacitance("N1S", "N1"), 0.0)
+    values["c2"] = max(y.capacitance("G", "G") - values["cgd2"] + ccfb[probe].capacitance("G", "G"), 0.0)
 
     # C_N1b switch against the pass current
     switch = [-ea[index].conductance("N1", "N1S") for index in range(len(LOADS))]
     off = min(switch)
-    p["gsw_off"] = off
-    p["gsw_on"], p["isw"], p["nsw"] = fit_switch([ipass[load] for load in LOADS], switch, off)
+    values["gsw_off"] = off
+    values["gsw_on"], values["isw"], values["nsw"] = fit_switch([ipass[load] for load in LOADS], switch, off)
 
     # Feedback half-cells
     for half, port in (("n", "IN_N"), ("p", "IN_P")):
         y = ccfb[probe]
-        values = fit_half_cell(y.frequency, y.matrix[port, port], y.matrix["G", port])
-        for name, value in zip(("gma", "rf", "gd", "cd", "cin", "gmb"), values):
-            p[f"{name}{half}"] = value
+        cell = fit_half_cell(y.frequency, y.matrix[port, port], y.matrix["G", port])
+        for name, value in zip(("gma", "rf", "gd", "cd", "cin", "gmb"), cell):
+            values[f"{name}{half}"] = value
         fitted.checks[f"half_cell_{half}_rms_pct"] = 100 * check_half_cell(
-            values, *[array[(y.frequency >= HALF_CELL_BAND[0]) & (y.frequency <= HALF_CELL_BAND[1])]
-                      for array in (y.frequency, y.matrix[port, port], y.matrix["G", port])])
+            cell, *[array[(y.frequency >= HALF_CELL_BAND[0]) & (y.frequency <= HALF_CELL_BAND[1])]
+                    for array in (y.frequency, y.matrix[port, port], y.matrix["G", port])])
 
     # Compensation capacitors
     y = comp[probe]
-    p["cm"] = -y.capacitance("VOUT", "X")
-    p["cn1a"] = -y.capacitance("N1", "VIN")
-    p["cn1b"] = -y.capacitance("N1S", "VIN")
-    p["cfn"] = -y.capacitance("VOUT", "IN_N")
-    p["cfp"] = -y.capacitance("VOUT", "IN_P")
-    p["cc"] = -y.capacitance("VOUT", "G")
+    values["cm"] = -y.capacitance("VOUT", "X")
+    values["cn1a"] = -y.capacitance("N1", "VIN")
+    values["cn1b"] = -y.capacitance("N1S", "VIN")
+    values["cfn"] = -y.capacitance("VOUT", "IN_N")
+    values["cfp"] = -y.capacitance("VOUT", "IN_P")
+    values["cc"] = -y.capacitance("VOUT", "G")
     for name in ("cm", "cn1a", "cn1b", "cfn", "cfp", "cc"):
-        check_sign(name, p[name], 1)
+        check_sign(name, values[name], 1)
 
     # Pass device law and its gate capacitances at 1 mA
     vsg, vsd, current = pass_sweep
     targets = []
     for load in (PROBE_LOAD, PSR_LOAD):
-        y = pas[LOADS.index(load)]
+        y = pass_block[LOADS.index(load)]
         targets.append((run.vdd - ops[load]["xcore.g"], run.vdd - ops[load]["vout"],
                         y.conductance("VPT", "G"), y.conductance("VPT", "VPT")))
     law = fit_pass(vsg, vsd, current, run.thermal_voltage, targets, run.vdd - ops[PROBE_LOAD]["vout"])
-    p["ispec"], p["vth"], p["nslope"], p["lambda"], p["dibl"] = law
-    y = pas[probe]
-    p["cgs"] = max(-y.capacitance("G", "VIN"), 0.0)
-    p["cgd"] = max(-y.capacitance("G", "VPT"), 0.0)
-    p["cdb"] = max(y.capacitance("VPT", "VPT") - p["cgd"], 0.0)
+    values["ispec"], values["vth"], values["nslope"], values["lambda"], values["dibl"] = law
+    y = pass_block[probe]
+    values["cgs"] = max(-y.capacitance("G", "VIN"), 0.0)
+    values["cgd"] = max(-y.capacitance("G", "VPT"), 0.0)
+    values["cdb"] = max(y.capacitance("VPT", "VPT") - values["cgd"], 0.0)
     for load in (PROBE_LOAD, PSR_LOAD):
-        y = pas[LOADS.index(load)]
+        y = pass_block[LOADS.index(load)]
         vsg_op, vsd_op = run.vdd - ops[load]["xcore.g"], run.vdd - ops[load]["vout"]
         gm, gds = pass_small_signal(law, vsg_op, vsd_op, run.thermal_voltage)
         tag = f"{load * 1e3:g} mA"
