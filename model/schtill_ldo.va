@@ -120,7 +120,7 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
         g2e = max(g2 + g2_load * ipass, 1e-3 * abs(g2));
         g2se = g2s + g2s_load * ipass;
 
-        // stage 1 into X and N1
+        // stage 1 into X and N1. Stage currents return to GND, so the model gives no supply current.
         I(X, GND) <+ en * (0.5 * gm1e * V(VREF, INN) + gxe * (V(X, GND) - vx0) + gxse * (V(VIN, GND) - vin0));
         I(X, VIN) <+ cx * ddt(V(X, VIN)) + (1.0 - en) * gpull * V(X, VIN);
         I(N1, GND) <+ en * (-0.5 * gm1e * V(VREF, INN) + gmme * (V(X, GND) - vx0) + g1e * (V(N1, GND) - vn10) + g1se * (V(VIN, GND) - vin0));
@@ -154,7 +154,8 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
         I(DP, VIN) <+ (1.0 - en) * gpull * V(DP, VIN);
         I(G, VIN) <+ en * gmbp * (V(DP, VIN) - vinp0 + vin0);
 
-        // outer Miller through the mirror, passive Miller across the pass device
+        // outer Miller through the mirror, passive Miller across the pass device.
+        // The slope clamp's Csc is left out, because its diode carries no current at rest.
         I(VOUT, X) <+ cm * ddt(V(VOUT, X));
         I(VOUT, G) <+ cc * ddt(V(VOUT, G));
 
