@@ -238,7 +238,8 @@ def tian_deck(run, instance, load, extra="", title="Tian probes at 1 mA"):
         "vtian_fb fb inn dc 0 ac {acv_fb}", "itian_fb 0 inn dc 0 ac {aci_fb}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"echo \"00 {load:.6g}\" > tian_loads.dat",
-        "alterparam acv_vpt = 1", "reset", "optran 0 0 0 10n 60u 0", "ac dec 40 10 3g",
+        "alterparam acv_vpt = 1", "reset", "optran 0 0 0 10n 60u 0", "op", "let vout_dc = v(vout)", "print vout_dc",
+        "ac dec 40 10 3g",
         "alterparam acv_vpt = 0", "alterparam aci_vpt = 1", "reset", "optran 0 0 0 10n 60u 0", "ac dec 40 10 3g",
         "wrdata tian_vpt_00.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)",
         "destroy all", "alterparam aci_vpt = 0",
@@ -700,17 +701,29 @@ def probe_margin(directory):
     return results[0]
 
 
-def read_psr(text):
+def printed(text):
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             values[match.group(1).lower()] = match.group(2)
-    if "vout_dc" not in values or "gain_1m" not in values:
-        raise ModelError("the model's psr run printed no operating point or no gain at 1 MHz")
+    return values
+
+
+def check_regulates(values, what):
+    if "vout_dc" not in values:
+        raise ModelError(f"{what}: no operating point was printed")
     vout = parse_number(values["vout_dc"], "vout_dc")
     if not VOUT_BAND[0] <= vout <= VOUT_BAND[1]:
-        raise ModelError(f"the model's VOUT is {vout:.4f} V at 10 mA, so it does not regulate")
+        raise ModelError(f"{what}: VOUT is {vout:.4f} V at the operating point, so it does not regulate")
+    return vout
+
+
+def read_psr(text):
+    values = printed(text)
+    check_regulates(values, "the model's psr run at 10 mA")
+    if "gain_1m" not in values:
+        raise ModelError("the model's psr run printed no gain at 1 MHz")
     return -parse_number(values["gain_1m"], "gain_1m")
 
 
@@ -736,6 +749,7 @@ def bench(run):
                        (transistors, "tian", tian_deck(run, core_instance, PROBE_LOAD)),
                        (core, "divider", divider_deck(run)),
                        (core, "pass_dc", pass_dc_deck(run))])
+    check_regulates(printed(texts["tian"]), "the transistors' probe run at 1 mA")
     ops = read_core_ops(texts["core_op"])
     divider = read_divider(texts["divider"])
 
@@ -764,6 +778,7 @@ def bench(run):
     instance = "nldo vin 0 en vref vout vpt fb inn schtill_model"
     texts = run_decks([(model_dir, "tian", tian_deck(run, instance, PROBE_LOAD, card, "Tian probes of the model at 1 mA")),
                        (model_dir, "psr", psr_deck(run, "nldo vin 0 en vref vout vout fb fb schtill_model", card))])
+    check_regulates(printed(texts["tian"]), "the model's probe run at 1 mA")
     psr = read_psr(texts["psr"])
     model_result = probe_margin(model_dir)
     transistor_result = probe_margin(transistors)

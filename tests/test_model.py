@@ -227,6 +227,7 @@ def test_admittances_fail_on_missing_run(tmp_path):
 
 @pytest.mark.parametrize("text,match", [
     ("vout_dc = 1.2\n", "no gain at 1 MHz"),
+    ("gain_1m = -3.0\n", "no operating point"),
     ("vout_dc = 0.02\ngain_1m = -3.0\n", "does not regulate"),
     ("vout_dc = 1.2\ngain_1m = abc\n", "garbled"),
 ])
