@@ -85,6 +85,7 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
     parameter real vth = 0.5;
     parameter real nslope = 1.3 from (0:inf);
     parameter real lambda = 0.1 from [0:inf);
+    parameter real lambda_ov = 0.0 from [0:inf);
     parameter real dibl = 0.0 from [0:inf);
     parameter real cgs = 5e-12 from [0:inf);
     parameter real cgd = 1e-12 from [0:inf);
@@ -103,7 +104,7 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
         vp = (vsg - vth + dibl * vsd) / nslope;
         forward = ln(1.0 + exp(vp / (2.0 * $vt)));
         reverse = ln(1.0 + exp((vp - vsd) / (2.0 * $vt)));
-        ipass = ispec * (forward * forward - reverse * reverse) * (1.0 + lambda * vsd);
+        ipass = ispec * (forward * forward - reverse * reverse) * (1.0 + (lambda + lambda_ov * forward) * vsd);
         I(VIN, VPT) <+ ipass;
         I(G, VIN) <+ cgs * ddt(V(G, VIN));
         I(G, VPT) <+ cgd * ddt(V(G, VPT));

@@ -31,7 +31,7 @@ HALF_CELL_RMS_LIMIT = 0.05
 PASS_CURRENT_BAND = (1e-5, 3e-2)
 PASS_RMS_LIMIT = 0.05
 PASS_GM_LIMIT = 0.10
-PASS_GDS_LIMIT = 0.25
+PASS_GDS_LIMIT = 0.10
 PASS_TARGET_WEIGHT = 0.1
 PASS_VSD_SPAN = 0.2
 SWITCH_RMS_LIMIT = 0.25
@@ -434,11 +434,12 @@ def check_half_cell(parameters, frequency, y_in, y_out):
 
 
 def pass_current(parameters, vsg, vsd, thermal_voltage):
-    ispec, vth, nslope, lam, dibl = parameters
+    # Channel-length modulation grows with the forward level, which stands for the overdrive
+    ispec, vth, nslope, lam, lam_ov, dibl = parameters
     vp = (np.asarray(vsg) - vth + dibl * np.asarray(vsd)) / nslope
     forward = np.logaddexp(0.0, vp / (2 * thermal_voltage))
     reverse = np.logaddexp(0.0, (vp - np.asarray(vsd)) / (2 * thermal_voltage))
-    return ispec * (forward**2 - reverse**2) * (1.0 + lam * np.asarray(vsd))
+    return ispec * (forward**2 - reverse**2) * (1.0 + (lam + lam_ov * forward) * np.asarray(vsd))
 
 
 def fit_pass(vsg, vsd, current, thermal_voltage, targets=(), drain=None):
@@ -452,7 +453,7 @@ def fit_pass(vsg, vsd, current, thermal_voltage, targets=(), drain=None):
     vsg, vsd, current = vsg[keep], vsd[keep], current[keep]
 
     def law(x):
-        return [math.exp(x[0]), x[1], x[2], x[3], x[4]]
+        return [math.exp(x[0]), x[1], x[2], x[3], x[4], x[5]]
 
     def residual(x):
         model = pass_current(law(x), vsg, vsd, thermal_voltage)
@@ -464,8 +465,9 @@ def fit_pass(vsg, vsd, current, thermal_voltage, targets=(), drain=None):
 
     best = None
     for vth in (0.3, 0.5, 0.7):
-        result = least_squares(residual, [math.log(1e-3), vth, 1.3, 0.05, 0.01],
-                               bounds=([-30, -0.5, 0.8, 0.0, 0.0], [5, 1.5, 3.0, 2.0, 0.5]), method="trf", max_nfev=3000)
+        result = least_squares(residual, [math.log(1e-3), vth, 1.3, 0.05, 0.005, 0.01],
+                               bounds=([-30, -0.5, 0.8, 0.0, 0.0, 0.0], [5, 1.5, 3.0, 2.0, 1.0, 0.5]),
+                               method="trf", max_nfev=3000)
         if best is None or result.cost < best.cost:
             best = result
     parameters = law(best.x)
@@ -629,7 +631,7 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
         targets.append((run.vdd - ops[load]["xcore.g"], run.vdd - ops[load]["vout"],
                         y.conductance("VPT", "G"), y.conductance("VPT", "VPT")))
     law = fit_pass(vsg, vsd, current, run.thermal_voltage, targets, run.vdd - ops[PROBE_LOAD]["vout"])
-    values["ispec"], values["vth"], values["nslope"], values["lambda"], values["dibl"] = law
+    values["ispec"], values["vth"], values["nslope"], values["lambda"], values["lambda_ov"], values["dibl"] = law
     y = pass_block[probe]
     values["cgs"] = max(-y.capacitance("G", "VIN"), 0.0)
     values["cgd"] = max(-y.capacitance("G", "VPT"), 0.0)

@@ -16,7 +16,7 @@ THERMAL_VOLTAGE = 0.025852
 # A half-cell near the drawn one: gm of the diode, Rf, drain conductance and capacitance,
 # input capacitance and output gm
 HALF_CELL = np.array([46e-6, 90e3, 0.8e-6, 55e-15, 28e-15, 70e-6])
-PASS_LAW = [2.9e-4, 0.58, 1.40, 0.09, 0.01]
+PASS_LAW = [2.4e-4, 0.575, 1.33, 0.002, 0.014, 0.004]
 
 
 def report(text):
