@@ -526,3 +526,86 @@ at every corner stayed at or below 1.2754 V, the re-enable at or below
 With the drawn cells in the default view, the EN-low operating point at tt,
 no load, falls back to a transient and the bench voids its run, because the
 extracted schtill_ea and schtill_ccfb lack the switches above.
+
+Verilog-A model
+---------------
+
+model/schtill_ldo.va is a small-signal macromodel with the pins of
+schtill_core (VIN GND EN VREF VOUT VPT FB INN), so the loop bench's two Tian
+probes fit it unchanged. It follows section 3 (equations 3 to 8) of "Full
+on-chip and area-efficient CMOS LDO with zero to maximum load stability using
+adaptive frequency compensation" (Ma and Zhou), with the nodes that the drawn
+core adds. Each stage is written as the current that leaves a node per volt on
+each node that drives it.
+
+- Stage 1 drives X and N1 from VREF and INN. The mirror takes X to N1, so Cm
+  from VOUT into X reaches N1 through the mirror as a current buffer.
+- C_N1a stays on N1. C_N1b sits on N1S behind a switch conductance
+  gsw_off + gsw_on / (1 + (I / isw)^nsw), where I is the pass current.
+- Stage 2 drives G from N1 and has its gate-drain capacitance.
+- Each feedback half-cell is its diode gm, Rf, drain node, input capacitance
+  and output gm into G, fed from VOUT through its own Cf. The NMOS half is
+  referred to GND and the PMOS half to VIN.
+- The pass device is a forward and reverse EKV law with a DIBL term and a
+  channel-length modulation that grows with the forward level, so it covers
+  saturation and triode. It has Cgs, Cgd and a drain capacitance.
+- The supply reaches the output through the pass law, the PMOS half-cell and
+  a conductance from VIN into X, N1 and G.
+
+gm1, the mirror and the conductances at X, N1 and G follow the pass current
+on a line through their values at 1 mA and 10 mA. EN switches every
+transconductance through a tanh of its level. The slope clamp is left out,
+because it carries no current at rest, and the model gives no supply current.
+
+The model bench (``python3 -m schtill.model``, bench ``model``) runs once per
+corner on the netlists that sign-off passes it. It finds closed-loop
+operating points of schtill_core at 0.1, 0.3, 1, 3 and 10 mA by optran, runs
+each drawn block alone with every port held at its operating point and one AC
+run from each port to get its admittance matrix, sweeps the pass device over
+Vsg and Vsd, fits the parameters, compiles the model with OpenVAF into its
+run folder, and runs the Tian probes at 1 mA on the model and on the
+transistors. It stops when a fitted sign would break a loop of the sign
+table, when a fit misses its data (5% rms for a half-cell and the pass law,
+10% on the pass device's gm or gds at 1 or 10 mA, 25% rms in log for the
+switch), or when a probe run does not regulate.
+
+The figures below come from ``signoff sim signoff/schtill.toml model --corner
+C`` at commit 4d2d745, with the four drawn cells extracted (capacitance only)
+and the bias block and divider from their schematics. The margins are at the
+VPT probe at 1 mA, and psr_1m_db is the model's rejection at 1 MHz and 10 mA.
+
+=======  ===========  =================  ============  ==============
+corner   model (deg)  transistors (deg)  pm_error_deg  psr_1m_db (dB)
+=======  ===========  =================  ============  ==============
+tt       74.58        74.82              0.24          1.40
+ss_cold  81.48        81.72              0.24          0.12
+ss_hot   78.96        79.18              0.22          -1.03
+ff_cold  62.51        62.17              0.35          3.64
+ff_hot   64.03        64.23              0.20          2.23
+=======  ===========  =================  ============  ==============
+
+Scratch runs of the psr deck at each corner's own supply gave the transistors
+2.36, 1.10, 0.30, 4.34 and 3.24 dB at 1 MHz, so the model reads 0.7 to 1.3 dB
+low. At 10 mA and tt the model's main loop crosses at 1.100 MHz with 48.6
+degrees, against 1.122 MHz with 48.7 degrees on the transistors, so the
+difference lies in the open-loop supply feedthrough, which has not been
+traced yet.
+
+- The first psr_1m_db read -5.35 dB at tt against +2.36 dB from the
+  transistors. The feedback stage had been characterised with PB fixed and its
+  PMOS half referred to GND, which together gave a false supply path into G
+  of +183 uS where the real path from stage 2 is -154 uS. PB now moves with
+  VIN in the block runs and the PMOS half is referred to VIN.
+- A plain EKV fit over the whole pass sweep put gds 24 to 39% off at 1 and
+  10 mA. The fit now uses the points near the working Vsd, with gm and gds as
+  targets and a DIBL term, and a channel-length modulation that grows with
+  the forward level brought gds within 1% (the transistor's gds/Id rises from
+  0.080 to 0.102 per V between 1 and 10 mA at tt).
+- At ss_cold the pass device is in triode at 10 mA, and with a target weight
+  of 0.1 its gds missed the 10% check (10.2%). A weight of 0.5 gives gm within
+  3.2% and gds within 1% at every corner, with the sweep within 4.0% rms.
+- The capacitor fault (Cc drawn as one 1 pF unit) does not fail row 7,
+  because the model follows the extracted Cc and both margins at 1 mA drop to
+  about 8.6 degrees at tt. It fails the loop bench's phase_margin row (8.64
+  degrees at tt on a patched copy). Its fault run repeats the loop bench at
+  five corners, so its entry waits for a faster loop bench (signoff/pending).
