@@ -253,8 +253,9 @@ ff_cold and 127 uA:
    to 165.4 x 35.9 um (5934 um2), GND to dn fell to 10.6 fF, and the probe
    read 47.3 degrees at 127 uA, 48.1 at 62 uA and 47.9 at 183 uA (kept).
 
-At ff_hot the same cell gives 52.3 degrees at 183 uA. The CI run gives the
-figures at every load.
+At ff_hot the same cell gives 52.3 degrees at 183 uA. The CI run at 96274f9
+read 47.26 degrees at 127 uA at ff_cold and 52.28 degrees at 183 uA at
+ff_hot, and row 2 is met at every corner.
 
 The pass device at ss_hot, 1.5 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

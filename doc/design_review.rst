@@ -194,8 +194,8 @@ each checked against the first cut's loop data before it was taken.
        about 1 mA by the switch, while 8 pF stays at light load for zero-load
        stability.
      - loop bench, FB probe at every load and corner, own row
-       main_loop_phase_margin (at least 45 degrees). Met, 47.12 degrees at
-       ff_cold, 10 mA.
+       main_loop_phase_margin (at least 45 degrees). Met, 46.71 degrees at
+       ff_cold, 10 mA (CI run at 96274f9).
    * - R15
      - At ss_hot, 1.5 V, 10 mA the sense copy reads about 1.4 times high
        where the pass gm is lowest.
@@ -206,7 +206,7 @@ each checked against the first cut's loop data before it was taken.
        against 1:556 at tt (1.08 times high), from a scratch operating point
        of the schematic at 10 mA.
      - loop bench at ss_hot, 1.5 V: the FB probe's margin at 10 mA is 53.78
-       degrees.
+       degrees (CI run at 0de1b2d), 53.48 degrees in the CI run at 96274f9.
    * - R16
      - A sense current in the stage-2 sink is positive feedback at G with a
        local gain near 85.

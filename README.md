@@ -2,7 +2,7 @@
 
 schtill is a capacitor-less low-dropout regulator hard IP for IHP SG13G2. It takes a 1.5 to 2.5 V rail that is shared with the digital baseband of a 2.4 GHz radio and gives the synthesizer and LNA 1.2 V at 0 to 10 mA. It needs no external capacitor and is meant to be stable with 100 pF of on-chip load from zero load upward, over -40 to 85 C. The loop uses adaptive frequency compensation: a capacitive-coupled feedback stage with Rf across its diode-connected devices, an outer Miller capacitor through the error amplifier's mirror, and a small passive Miller capacitor across the pass device. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor of the PDK.
 
-This is the second cut. Every block is on transistors, the amplifier, the feedback stage, the compensation capacitors and the pass device are drawn and extracted, and the regulator is signed on those extracted cells. Some rows of the specification are still not met, and the Verilog-A model does not exist yet. The table below says which.
+This is the second cut. Every block is on transistors, the amplifier, the feedback stage, the compensation capacitors and the pass device are drawn and extracted, and the regulator is signed on those extracted cells. A Verilog-A model of the whole regulator is fitted to the transistors at every corner. Some rows of the specification are still not met, and the table below says which.
 
 ## Block diagram
 
@@ -43,51 +43,63 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/schtill.toml` on a clean clone at commit 0de1b2d, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted. No figure comes from the model, which does not exist yet. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
+The transistor figures below come from the CI run of `signoff run signoff/schtill.toml` on a clean clone at commit 96274f9, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from `signoff sim signoff/schtill.toml model --corner C` at commit 4d2d745 on the same view. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
 | row | figure | limit | worst value | where | view | status |
 |---|---|---|---|---|---|---|
 | regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.1990 V | tt | extracted | met |
 | regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1978 to 1.1990 V | all corners | extracted | met |
-| 1 | output over 0 to 10 mA at 1.5 and 2.5 V, nominal and 20 mismatch samples | 1.164 to 1.236 V | within the limits (figures in the run's report) | all corners | extracted | met |
-| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 44.58 deg (58.0 deg at tt) | ff_cold, 127 uA | extracted | unmet |
-| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 223 mV (145 to 154 mV at tt) | ss_hot, rising edge | extracted | unmet |
+| 1 | output over 0 to 10 mA at 1.5 and 2.5 V | 1.164 to 1.236 V | 1.1942 to 1.1993 V | ss_hot and ff_cold, 1.5 V | extracted | met |
+| 1 | the same over 20 fixed-seed mismatch samples | 1.164 to 1.236 V | 1.1843 to 1.2117 V | ss_hot and ss_cold, 2.5 V | extracted | met |
+| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 47.26 deg (59.47 deg at tt) | ff_cold, 127 uA | extracted | met |
+| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 216 mV (139 to 153 mV at tt) | ss_hot, rising edge | extracted | unmet |
 | 3 | settling to 1% after each edge | at most 10 us | 6.21 us | ss_hot | extracted | met |
 | 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5, 2.0 and 2.5 V | at least 36 dB | 26.4 dB (35.6 dB at tt) | ss_hot, 1.5 V | extracted | unmet |
-| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 9.44 us | ss_cold, no load | extracted | met |
-| 5 | start-up peak: EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps with EN tied to VIN | at most 1.32 V | 1.499 V on the re-enable (1.273 V for every other case) | ss_cold, no load | extracted | unmet |
+| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 9.45 us | ss_cold, no load | extracted | met |
+| 5 | start-up peak: EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps with EN tied to VIN | at most 1.32 V | 1.499 V on the re-enable (1.301 V for every other case) | ss_cold, no load | extracted | unmet |
 | bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | extracted | met |
 | bias | bias reference current | at least 0.5 uA | 0.7115 uA | ss_cold | extracted | met |
 | 6 | quiescent current at no load | at most 120 uA | 61.6 uA | tt | extracted | met |
-| 7 | model's phase margin against the transistors' at 1 mA | at most 6 deg | not built | | | unmet |
-| stretch | supply rejection at 1 MHz | at least 20 dB | 0.34 dB | ss_hot, 1.5 V | extracted | unmet, gates nothing |
-| own | phase margin of the main loop at the FB probe | at least 45 deg | 47.12 deg | ff_cold, 10 mA | extracted | met |
+| 7 | model's phase margin against the transistors' at the VPT probe, 1 mA | at most 6 deg | 0.35 deg | ff_cold | model and extracted | met |
+| stretch | supply rejection at 1 MHz, 10 mA, transistors | at least 20 dB | 0.30 dB (1.98 dB at tt) | ss_hot, 1.5 V | extracted | unmet, gates nothing |
+| stretch | supply rejection at 1 MHz, 10 mA, model | at least 20 dB | -1.03 dB (1.40 dB at tt) | ss_hot | model | unmet, gates nothing |
+| own | phase margin of the main loop at the FB probe | at least 45 deg | 46.71 deg | ff_cold, 10 mA | extracted | met |
 | own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 2.96 us | ss_hot | extracted | met |
 
 At 10 mA the loop bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat):
 
 | corner | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
 |---|---|---|---|---|
-| tt | 58.04 deg (88.6 uA) | 1.122 MHz | 42.57 dB | 74.70 dB |
-| ss_cold | 63.15 deg (61.6 uA) | 1.038 MHz | 41.46 dB | 53.45 dB |
-| ss_hot | 54.14 deg (0) | 0.861 MHz | 38.39 dB | 43.67 dB |
-| ff_cold | 44.58 deg (127 uA) | 1.318 MHz | 44.72 dB | not flat at 10 Hz |
-| ff_hot | 50.12 deg (183 uA) | 1.165 MHz | 43.05 dB | not flat at 10 Hz |
+| tt | 59.47 deg (88.6 uA) | 1.122 MHz | 42.57 dB | 74.70 dB |
+| ss_cold | 64.19 deg (61.6 uA) | 1.038 MHz | 41.46 dB | 53.45 dB |
+| ss_hot | 54.97 deg (0) | 0.862 MHz | 38.39 dB | 43.67 dB |
+| ff_cold | 47.26 deg (127 uA) | 1.317 MHz | 44.72 dB | not flat at 10 Hz |
+| ff_hot | 52.28 deg (183 uA) | 1.166 MHz | 43.04 dB | not flat at 10 Hz |
+
+The model bench fits the Verilog-A model at each corner and compares the two at 1 mA (VPT probe):
+
+| corner | model | transistors | pm_error_deg | model psr_1m_db |
+|---|---|---|---|---|
+| tt | 74.58 deg | 74.82 deg | 0.24 | 1.40 dB |
+| ss_cold | 81.48 deg | 81.72 deg | 0.24 | 0.12 dB |
+| ss_hot | 78.96 deg | 79.18 deg | 0.22 | -1.03 dB |
+| ff_cold | 62.51 deg | 62.17 deg | 0.35 | 3.64 dB |
+| ff_hot | 64.03 deg | 64.23 deg | 0.20 | 2.23 dB |
 
 | drawn cell | area | DRC | LVS |
 |---|---|---|---|
 | schtill_ea | 21961 um2 (310.2 x 70.8 um) | no violation | 31 devices, 11 ports match |
-| schtill_ccfb | 9435 um2 (144.2 x 65.4 um) | no violation | 20 devices, 8 ports match |
+| schtill_ccfb | 5934 um2 (165.4 x 35.9 um) | no violation | 20 devices, 8 ports match |
 | schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
 | schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
 
-The cell areas, DRC and LVS come from `signoff run signoff/schtill_{cell}.toml` on a clean clone of commit b803965, where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells.
+The cell areas, DRC and LVS come from the same CI run (`signoff run signoff/schtill_{cell}.toml`), where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. That run took 4654 s and ended SIGNOFF OPEN for the regulator, with every failure on the pending list, and the divider fault was caught.
 
-Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. Note that the CI run at 0de1b2d (2852 s) ended SIGNOFF FAIL, because row 2 at ff_cold on the extracted cells was not yet on the pending list. It was added after that run, and the whole of CI has not been run again since.
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The capacitor fault (tests/faults/comp_cap.patch, Cc drawn at a tenth of its size) is written and fails row 2 on a patched copy at tt, but it is not yet an entry of the sign-off, because its run repeats the loop bench at five corners. It is listed in signoff/pending.
 
 ## Using it
 
-You need ngspice, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, pytest and klayout, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository and the project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending, which CI prints), and SIGNOFF FAIL means that something else failed.
+You need ngspice, KLayout, Magic, Netgen and OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, pytest and klayout, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository and the project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending, which CI prints), and SIGNOFF FAIL means that something else failed.
 
 ```
 make sim        # the regulator at the typical corner: output, worst phase margin and its load, Iq
@@ -95,13 +107,17 @@ make gds        # draw schtill_ea, schtill_ccfb, schtill_comp and schtill_pass i
 make rules      # the project's own LU.b and wide-metal spacing measures on those four cells
 make test       # pytest, make rules, then signoff run on every configuration in signoff/
 make crossings  # the regulator's benches at the crossings outside the specification's corners (not in CI)
+make model      # compile the Verilog-A model into build/schtill_ldo.osdi
+make record-mismatch  # 300 fixed-seed mismatch samples of the dc bench at tt, summarised in runs/ (not in CI)
 ```
 
 `make test` is what CI runs (`.ci/run`, which installs the Python packages first). signoff/schtill.toml signs every row of the specification with the four drawn cells taken from their extracted netlists (capacitance only) and the bias block and the divider from their schematics. Each drawn cell also has a configuration of its own (signoff/schtill_ea.toml and the others), which checks DRC, LVS and one row on that cell alone. The GDS is built by layout/draw_core.py from the kit's PCells and is never committed.
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr and loop benches find their operating point by a 100 us transient from the full supply, because Newton, gmin and source stepping can end with the regulator still off.
+The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr and loop benches find their operating point by a transient from the full supply (100 us and 60 us), because Newton, gmin and source stepping can end with the regulator still off.
+
+The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench's probes fit it too. The model bench (`python3 -m schtill.model`) characterises each drawn block at the run's corner on the netlists that sign-off passes it, fits the model's parameters, compiles it with OpenVAF and prints the model's margin at 1 mA against the transistors' (pm_error_deg) and its rejection at 1 MHz (psr_1m_db). The design notes give its structure and where each parameter comes from.
 
 ## Documents
 
