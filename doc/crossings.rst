@@ -23,11 +23,13 @@ ss_passives_bcs    ss       1.8 V  27 C    bcs        bcs
 Results
 -------
 
-reg, bias_start, step and light_step have been run at the crossings on this
-design (the working tree of commit 0de1b2d, with the commands below). psr,
-startup and loop were started and stopped before they finished, to leave the
-machine to the CI run, so they have no figures yet, and the crossings stay
-listed in signoff/pending.
+reg, bias_start, step and light_step have been run at the crossings (the
+working tree of commit 0de1b2d, with the commands below). The feedback stage
+was drawn again after that run (shorter tracks on its 100 kOhm nodes, see
+the design notes), and only light_step at ff_cold_1v5 has been run again
+since. psr, startup and loop were started twice and stopped before they
+finished, to leave the machine to the CI runs, so they have no figures yet,
+and the crossings stay listed in signoff/pending.
 
 =================  ============================  ===============  ================
 case               reg, VOUT at 1 mA (V)         bias, t_up (us)  bias, iref (uA)
@@ -53,9 +55,12 @@ ss_passives_bcs    129 and 146                4.20 us     1.28
 =================  =========================  ==========  ==========================
 
 The load step stays within row 3 (180 mV, 10 us) in every case. The light
-step at ff_cold_1v5 did not finish within its 30 minutes, which counts as a
-failed case, not a pass. It is listed in signoff/pending and has not been
-looked into yet.
+step at ff_cold_1v5 did not finish within its 30 minutes on the first layout
+of the feedback stage, which counted as a failed case. On the present layout
+(commit be8871b and later) the same case finishes in 82 s with 31 and 32 mV
+of deviation and settles within 0.31 and 1.09 us
+(``signoff sim crossings/schtill_crossings.toml light_step --corner
+ff_cold_1v5``). The first run's stall was not looked into.
 
 The runs were made with::
 
