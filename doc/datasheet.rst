@@ -1,0 +1,191 @@
+schtill datasheet
+=================
+
+schtill is a 1.2 V, 10 mA low-dropout regulator for IHP SG13G2 that needs no
+external capacitor. It runs from a 1.5 to 2.5 V rail and is stable with
+100 pF of on-chip load from zero load to full load over -40 to 85 C. It is
+meant for the synthesizer and LNA supplies of a 2.4 GHz radio whose rail is
+shared with digital logic.
+
+This is a draft. The typical curves are not drawn yet, and the rows that miss
+their limits are listed at the end.
+
+Pins
+----
+
+=====  ==========================  ==================================================
+pin    range                       notes
+=====  ==========================  ==================================================
+VIN    1.5 to 2.5 V                supply
+GND    0 V                         ground and substrate
+EN     low 0 to 0.3 V,             trip point 0.65 to 0.85 V with about 40 mV of
+       high 1.08 V to VIN          hysteresis, may be tied to VIN
+VREF   1.0 V                       from a bandgap through 10 kOhm, draws no DC current
+VOUT   1.2 V, 0 to 10 mA           1.2 x VREF, load 100 pF on chip
+=====  ==========================  ==================================================
+
+With EN low the regulator draws no bias current, holds its pass gate at VIN
+and leaves VOUT to the load.
+
+Operating conditions
+--------------------
+
+================  ============================
+supply (VIN)      1.5 to 2.5 V
+temperature       -40 to 85 C
+load current      0 to 10 mA
+load capacitance  100 pF (cap_cmim)
+reference         1.0 V through 10 kOhm
+================  ============================
+
+Electrical characteristics
+--------------------------
+
+The figures come from the CI run of ``signoff run signoff/schtill.toml`` at
+commit 96274f9 on five corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C),
+ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The
+amplifier, feedback stage, compensation capacitors and pass device are taken
+from their extracted layouts (capacitance only), the bias block and divider
+from their schematics (view "extracted" below). Typical is the tt value,
+minimum and maximum are over the five corners. Row 7 comes from ``signoff sim
+signoff/schtill.toml model`` at commit 4d2d745 on the same view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 12 8
+
+   * - figure
+     - condition
+     - min
+     - typical
+     - max
+     - limit
+     - view
+   * - output voltage
+     - 1 mA, after enable
+     - 1.198 V
+     - 1.199 V
+     - 1.199 V
+     - 1.164 to 1.236 V
+     - extracted
+   * - output voltage over load and line
+     - 0 to 10 mA, VIN 1.5 and 2.5 V
+     - 1.194 V
+     - 1.196 V
+     - 1.199 V
+     - 1.164 to 1.236 V
+     - extracted
+   * - output voltage with mismatch
+     - as above, 20 fixed-seed samples at each corner
+     - 1.184 V
+     -
+     - 1.212 V
+     - 1.164 to 1.236 V
+     - extracted
+   * - phase margin, every loop (VPT probe)
+     - zero load and 20 loads to 10 mA
+     - 47.3 deg
+     - 59.5 deg
+     -
+     - at least 45 deg
+     - extracted
+   * - phase margin, main loop (FB probe)
+     - zero load and 20 loads to 10 mA
+     - 46.7 deg
+     - 48.8 deg
+     -
+     - at least 45 deg
+     - extracted
+   * - load-step deviation
+     - 0 to 10 mA and back, 1 us edges
+     -
+     - 153 mV
+     - 216 mV
+     - at most 180 mV
+     - extracted
+   * - load-step settling to 1%
+     - as above
+     -
+     - 4.70 us
+     - 6.21 us
+     - at most 10 us
+     - extracted
+   * - light-load step settling to 1%
+     - 0 to 100 uA and back, 100 ns edges
+     -
+     - 1.49 us
+     - 2.96 us
+     - at most 10 us
+     - extracted
+   * - supply rejection at 10 kHz
+     - 10 mA, VIN 1.5, 2.0 and 2.5 V
+     - 26.4 dB
+     - 35.6 dB at 1.5 V, 42.5 dB at 2.0 V
+     -
+     - at least 36 dB
+     - extracted
+   * - supply rejection at 1 MHz
+     - 10 mA, VIN 1.5, 2.0 and 2.5 V
+     - 0.3 dB
+     - 2.0 dB at 1.5 V
+     -
+     - at least 20 dB (stretch)
+     - extracted
+   * - start-up time to 2%
+     - EN edge, no load and 10 mA
+     -
+     - 7.78 us
+     - 9.45 us
+     - at most 20 us
+     - extracted
+   * - start-up peak
+     - EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps
+     -
+     - 1.322 V
+     - 1.499 V
+     - at most 1.32 V
+     - extracted
+   * - quiescent current
+     - no load, tt
+     -
+     - 61.6 uA
+     -
+     - at most 120 uA
+     - extracted
+   * - model phase-margin error
+     - VPT probe, 1 mA
+     -
+     - 0.24 deg
+     - 0.35 deg
+     - at most 6 deg
+     - model and extracted
+
+Area
+----
+
+=============  =========  ===================
+cell           area       size
+=============  =========  ===================
+schtill_ea     21961 um2  310.2 x 70.8 um
+schtill_ccfb   5934 um2   165.4 x 35.9 um
+schtill_comp   27729 um2  237.0 x 117.0 um
+schtill_pass   5017 um2   166.3 x 30.2 um
+=============  =========  ===================
+
+The bias block, the divider and the wiring between the cells are not drawn
+yet, so the total area is not known.
+
+Not yet met
+-----------
+
+- A load step from 10 mA to zero or back moves the output by up to 216 mV at
+  ss_hot (85 C, 1.5 V), against 180 mV. It stays within 180 mV at the other
+  corners.
+- At 1.5 V the supply rejection at 10 kHz is 26.4 dB at ss_hot, 28.5 dB at
+  ff_hot and 35.6 dB at tt, against 36 dB. At 2.0 and 2.5 V it is at least
+  40.5 dB everywhere.
+- If you take EN low for only a few microseconds at no load, the output is
+  still near 0.8 V when EN returns, and it then overshoots to 1.499 V at
+  ss_cold (1.458 V at ss_hot, 1.322 V at tt). A first enable from 0 V and a
+  supply ramp with EN tied to VIN stay below 1.32 V at every corner.
+- Supply rejection at 1 MHz is a few dB only, far from the 20 dB stretch goal.

@@ -121,6 +121,7 @@ The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet for the integrator (a draft, without its curves yet).
 - doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
 - doc/design_notes.rst: each design failure met while building, with its cause and fix.
 - doc/crossings.rst: the regulator at the crossings outside the specification's corners.
