@@ -119,7 +119,7 @@ Loop measurement code
   compare T only above 1e-3.
 
 Left open by the first cut
-~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Supply rejection at 10 kHz is 19 dB at tt against 36 dB. It follows the
   main loop's gain at 10 kHz almost exactly (about 18 dB, with the FB probe
@@ -310,7 +310,7 @@ at ss_cold takes about 18 us against 20 us. The step bench's first edge came
 at 15 us, when the output at ss_cold was still at 0.88 V, so its edges now come
 at 25 and 45 us. The N1 clamp's replica chain needs two Vsg of headroom, and at
 1.5 V and -40 C its level-shift node r2 sits at 0 V, so the clamp holds N1 at
-about |Vtp| above GND. A clamp with one Vsg of headroom (a 1/24 copy of stage 2
+about one PMOS threshold above GND. A clamp with one Vsg of headroom (a 1/24 copy of stage 2
 against 1/8 of a bias unit) was tried. It held N1 closer to the stage-2
 working point, which kept stage 2 on and slowed start-up (0.67 V at 14 us at
 ss_cold), so it was not kept.
@@ -382,6 +382,7 @@ Rule script
   shielding off.
 - No case used DigiSub at first, so a wrong layer number passed the tests.
   A DigiSub case was added.
+
 Start-up and shutdown
 ---------------------
 
