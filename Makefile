@@ -13,7 +13,9 @@ sim:
 	@echo "== reg at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml reg --corner tt | grep -o 'vout_v=[^,]*'
 	@echo "== loop at tt"
-	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -oE '(fb_)?pm_min_(deg|load_ua)=[^,]*'
+	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -oE 'pm_min_(deg|load_ua)=[^,]*'
+	@echo "== loop_fb at tt"
+	@$(SIGNOFF) sim signoff/schtill.toml loop_fb --corner tt | grep -oE 'fb_pm_min_(deg|load_ua)=[^,]*'
 	@echo "== iq at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -o 'iq_ua=[^,]*'
 
@@ -58,7 +60,7 @@ rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
 
 # Run the regulator's benches at the crossings outside the specification's corners (not in CI)
-CROSSING_BENCHES := reg bias_start psr step light_step startup loop
+CROSSING_BENCHES := reg bias_start psr step light_step startup loop loop_fb
 
 .PHONY: crossings
 crossings: gds

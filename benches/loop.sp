@@ -1,7 +1,7 @@
-schtill loop: Tian probes at VPT to VOUT and at FB to INN over load
+schtill loop: Tian probe at VPT to VOUT over load
 
 .param vdd=1.8 ven=1.2 vref=1.0 iload=0
-.param acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0
+.param acv_vpt=0 aci_vpt=0
 
 * supply, reference and enable
 vin vin 0 {vdd}
@@ -17,11 +17,12 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 * VOUT low; at 1.2 V it draws iload within 1e-6 and adds under 0.2 uS.
 bload vout 0 i={iload}*0.5*(1 + tanh((v(vout) - 0.8)/0.05))
 
-* Tian probes, a series source and an injected current each
+* Tian probe, a series source and an injected current
 vtian_vpt vpt vout dc 0 ac {acv_vpt}
 itian_vpt 0 vout dc 0 ac {aci_vpt}
-vtian_fb fb inn dc 0 ac {acv_fb}
-itian_fb 0 inn dc 0 ac {aci_fb}
+
+* the other probe point closed
+vtian_fb fb inn dc 0
 
 .control
 * Find every operating point by a 60 us transient from the full supply, which
@@ -60,21 +61,6 @@ foreach load 0 1e-05 1.438e-05 2.069e-05 2.976e-05 4.281e-05 6.158e-05 8.859e-05
   wrdata tian_vpt_{$tag}.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)
   destroy all
   alterparam aci_vpt = 0
-
-  * measure the FB probe the same way
-  alterparam acv_fb = 1
-  alterparam aci_fb = 0
-  reset
-  optran 0 0 0 10n 60u 0
-  ac dec 40 10 3g
-  alterparam acv_fb = 0
-  alterparam aci_fb = 1
-  reset
-  optran 0 0 0 10n 60u 0
-  ac dec 40 10 3g
-  wrdata tian_fb_{$tag}.dat ac1.v(fb) ac1.v(inn) ac1.i(vtian_fb) ac2.v(fb) ac2.v(inn) ac2.i(vtian_fb)
-  destroy all
-  alterparam aci_fb = 0
 
   let index = index + 1
 end

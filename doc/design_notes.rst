@@ -609,5 +609,22 @@ traced yet.
 - The capacitor fault (Cc drawn as one 1 pF unit) does not fail row 7,
   because the model follows the extracted Cc and both margins at 1 mA drop to
   about 8.6 degrees at tt. It fails the loop bench's phase_margin row (8.64
-  degrees at tt on a patched copy). Its fault run repeats the loop bench at
-  five corners, so its entry waits for a faster loop bench (signoff/pending).
+  degrees at tt on a patched copy). Its fault run repeats that row's bench at
+  five corners, which with both probes in one bench added about 40 minutes to
+  CI. The probes are now two benches, loop (VPT) and loop_fb (FB), which run
+  side by side, and the fault repeats only the VPT bench.
+
+Records and sign-off time
+-------------------------
+
+- The first 300-sample mismatch record of the dc bench at tt lost one run of
+  600 (2.5 V, sample 30). Newton, gmin and source stepping failed with a
+  singular matrix, and ngspice's own transient fallback stopped with a
+  timestep too small at the bias block's NBC. A plain transient of the same
+  sample from zero regulated at 1.205 V with 63 uA from VIN, so the regulator
+  starts and only the operating-point search failed. optran with its own
+  supply ramp or with the Newton and stepping phases left in still failed or
+  ended the sweep off regulation (-13.6 V at 9.25 mA), and a 60 us transient
+  from the full supply alone (optran 1 1 1 10n 60u 0) found it and held it over
+  the sweep. The dc bench now starts that way, and the record's second run had
+  all 600 runs.

@@ -72,11 +72,11 @@ class PairFit:
 class LoadResult:
     index: int
     load: float
-    vpt: Margins
-    fb: Margins
-    pair: PairFit
+    vpt: Margins | None
+    fb: Margins | None
+    pair: PairFit | None
     pair_note: str
-    gain_10k_db: float
+    gain_10k_db: float | None
     gain_first_db: float
     phase_first_deg: float
     first_hz: float
@@ -386,7 +386,7 @@ def check_grid(tables):
             raise LoopError(f"{table.path}: the frequencies differ from those in {longest.path}")
 
 
-def analyse(directory, expected_loads=None):
+def analyse(directory, expected_loads=None, probes=PROBES):
     loads = read_loads(directory)
     if expected_loads is not None and len(loads) != expected_loads:
         raise LoopError(
@@ -402,17 +402,22 @@ def analyse(directory, expected_loads=None):
 
     tables = {}
     for index in range(len(loads)):
-        for probe in PROBES:
+        for probe in probes:
             tables[index, probe] = read_probe(os.path.join(directory, f"tian_{probe}_{index:02d}.dat"))
     check_grid(list(tables.values()))
 
     results = []
     for index, load in enumerate(loads):
-        found = {}
-        for probe in PROBES:
+        found = dict.fromkeys(PROBES)
+        for probe in probes:
             table = tables[index, probe]
             ratio = return_ratio(table)
             found[probe] = margins(table.frequency, ratio, table.path)
+        if found["fb"] is None:
+            results.append(LoadResult(index, load, found["vpt"], None, None, "", None, None, None, None))
+            continue
+
+        # Fit the pair and read the gains on the main loop alone
         pair, note = fit_pair(table.frequency, ratio, found["fb"].ugf)
         gain_10k = gain_at(table.frequency, ratio, RIPPLE_HZ, table.path)
         first = (table.frequency[0], 20.0 * math.log10(max(abs(ratio[0]), 1e-300)), math.degrees(np.angle(ratio[0])))
@@ -431,20 +436,19 @@ def worst_load(results, probe="vpt"):
     return min(results, key=lambda result: getattr(result, probe).pm)
 
 
-def figure_lines(results):
-    worst = worst_load(results)
-    worst_fb = worst_load(results, "fb")
-    lines = [
-        f"pm_min_deg = {worst.vpt.pm:.2f}",
-        f"pm_min_load_ua = {number(worst.load * 1e6)}",
-        f"fb_pm_min_deg = {worst_fb.fb.pm:.2f}",
-        f"fb_pm_min_load_ua = {number(worst_fb.load * 1e6)}",
-    ]
-    lines += full_load_lines(results[-1])
+def figure_lines(results, probes=PROBES):
+    lines = []
+    if "vpt" in probes:
+        worst = worst_load(results)
+        lines += [f"pm_min_deg = {worst.vpt.pm:.2f}", f"pm_min_load_ua = {number(worst.load * 1e6)}"]
+    if "fb" in probes:
+        worst_fb = worst_load(results, "fb")
+        lines += [f"fb_pm_min_deg = {worst_fb.fb.pm:.2f}", f"fb_pm_min_load_ua = {number(worst_fb.load * 1e6)}"]
+        lines += full_load_lines(results[-1])
     for result in results:
         kk = f"{result.index:02d}"
         lines.append(f"load_ua_{kk} = {number(result.load * 1e6)}")
-        for probe in PROBES:
+        for probe in probes:
             found = getattr(result, probe)
             lines.append(f"{probe}_pm_deg_{kk} = {found.pm:.2f}")
             if found.gm is None:
@@ -452,6 +456,8 @@ def figure_lines(results):
             else:
                 lines.append(f"{probe}_gm_db_{kk} = {found.gm:.2f}")
             lines.append(f"{probe}_ugf_mhz_{kk} = {number(found.ugf / 1e6)}")
+        if "fb" not in probes:
+            continue
         if result.pair is None:
             lines.append(f"fb load {kk}: {result.pair_note}")
         else:
@@ -481,23 +487,25 @@ def full_load_lines(result):
     return lines
 
 
-def table_lines(results):
+def table_lines(results, probes=PROBES):
     def cell(value, width, form):
         return ("-" if value is None else form.format(value)).rjust(width)
 
-    lines = ["  kk   load uA |  vpt PM  GM dB  UGF MHz  n |   fb PM  GM dB  UGF MHz  n |     Q   fQ MHz"]
+    heading = "  kk   load uA |" + "".join(f"{probe + ' PM':>8}  GM dB  UGF MHz  n |" for probe in probes)
+    lines = [heading + ("     Q   fQ MHz" if "fb" in probes else "")]
     for result in results:
         row = f"  {result.index:02d} {number(result.load * 1e6):>9} |"
-        for probe in PROBES:
+        for probe in probes:
             found = getattr(result, probe)
             row += cell(found.pm, 8, "{:.1f}") + cell(found.gm, 7, "{:.1f}")
             row += cell(found.ugf / 1e6, 9, "{:.4g}") + cell(len(found.gain_crossings), 3, "{}") + " |"
         pair = result.pair
-        row += cell(None if pair is None else pair.q, 6, "{:.2f}")
-        row += cell(None if pair is None else pair.frequency / 1e6, 9, "{:.4g}")
+        if "fb" in probes:
+            row += cell(None if pair is None else pair.q, 6, "{:.2f}")
+            row += cell(None if pair is None else pair.frequency / 1e6, 9, "{:.4g}")
         lines.append(row)
 
-    for probe in PROBES:
+    for probe in probes:
         worst = worst_load(results, probe)
         lines.append(f"  least {probe} phase margin {getattr(worst, probe).pm:.2f} deg at {number(worst.load * 1e6)} uA")
     return lines
@@ -511,7 +519,9 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("directory", nargs="?", help="folder with tian_loads.dat and the tian_PROBE_kk.dat files")
     source.add_argument("--bench", action="store_true", help="read $SIGNOFF_DIR as the post step of the loop bench")
+    parser.add_argument("--probe", choices=PROBES, help="read this probe alone (default: both)")
     arguments = parser.parse_args(argv)
+    probes = (arguments.probe,) if arguments.probe else PROBES
 
     directory, expected = arguments.directory, None
     if arguments.bench:
@@ -522,14 +532,14 @@ def main(argv=None):
 
     print(f"loop: reading the Tian probe files in {directory}", file=sys.stderr)
     try:
-        results = analyse(directory, expected)
+        results = analyse(directory, expected, probes)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    for line in table_lines(results):
+    for line in table_lines(results, probes):
         print(line, file=sys.stderr)
-    for line in figure_lines(results):
+    for line in figure_lines(results, probes):
         print(line)
     return 0
 

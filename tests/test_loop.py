@@ -344,6 +344,32 @@ def test_bench_mode_reads_signoff_dir(tmp_path):
     assert found["pm_min_load_ua"] == 10000
 
 
+# One probe at a time, as the two loop benches run it
+@pytest.mark.parametrize("probe", loop.PROBES)
+def test_one_probe_alone(tmp_path, probe):
+    ratio = 1 / (s + 1e-3) * pair(3, 0.9)
+    write_case(tmp_path, [(ratio, 2 * ratio), (2 * ratio, ratio)], loads=[0.0, 10e-3])
+    other = "fb" if probe == "vpt" else "vpt"
+    for index in range(2):
+        os.remove(tmp_path / f"tian_{other}_{index:02d}.dat")
+    report(f"{probe} probe alone, {other} files removed")
+
+    result = run_cli(tmp_path, "--probe", probe)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["load_ua_01"] == 10000
+    assert not [name for name in found if name.startswith(other + "_")]
+    if probe == "vpt":
+        assert sorted(name for name in found if not name.startswith(("vpt_", "load_ua_"))) == ["pm_min_deg", "pm_min_load_ua"]
+    else:
+        assert "pm_min_deg" not in found and "fb_q_00" in found and "fb_ugf_10ma_mhz" in found
+
+    # Both probes need both sets of files
+    result = run_cli(tmp_path)
+    assert result.returncode != 0
+    assert f"tian_{other}_00.dat: file is missing" in result.stderr
+
+
 # Main loop figures at 10 mA
 def full_load_case(tmp_path, ratio, frequency=SWEEP):
     write_case(tmp_path, [(ratio, ratio), (ratio, 2 * ratio)], loads=[0.0, 10e-3], frequency=frequency)

@@ -66,7 +66,7 @@ The transistor figures below come from the CI run of `signoff run signoff/schtil
 | own | phase margin of the main loop at the FB probe | at least 45 deg | 46.71 deg | ff_cold, 10 mA | extracted | met |
 | own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 2.96 us | ss_hot | extracted | met |
 
-At 10 mA the loop bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat):
+At 10 mA the loop_fb bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat):
 
 | corner | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ make record-mismatch  # 300 fixed-seed mismatch samples of the dc bench at tt, s
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-The loop bench breaks the loop with two Tian probes at once, VPT to VOUT (every loop, the specification's row) and FB to INN (the main loop with the local loops closed), and writes the AC data of each load. `python3 -m schtill.loop DIR` reads such a folder and prints the margins, and at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the loop bench's post step in sign-off. The psr and loop benches find their operating point by a transient from the full supply (100 us and 60 us), because Newton, gmin and source stepping can end with the regulator still off.
+Two benches break the loop with a Tian probe, loop at VPT to VOUT (every loop, the specification's row) and loop_fb at FB to INN (the main loop with the local loops closed), and write the AC data of each load. They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of both benches. The psr, loop, loop_fb and dc benches find their operating point by a transient from the full supply (100 us for psr, 60 us for the others), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
 
 The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench's probes fit it too. The model bench (`python3 -m schtill.model`) characterises each drawn block at the run's corner on the netlists that sign-off passes it, fits the model's parameters, compiles it with OpenVAF and prints the model's margin at 1 mA against the transistors' (pm_error_deg) and its rejection at 1 MHz (psr_1m_db). The design notes give its structure and where each parameter comes from.
 
