@@ -31,8 +31,13 @@ rl_slow vout_slow 0 {rload}
 xcload_slow vout_slow 0 cap_cmim w=258.2u l=258.2u
 
 .control
-save v(vout) v(vout_fast) v(vout_slow)
+save v(vout) v(vout_fast) v(vout_slow) v(en) v(vin_fast) v(vin_slow)
 tran 5n 220u 0 10n
+
+* write the three outputs, EN and both ramps for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.dat v(en) v(vout) v(vin_fast) v(vout_fast) v(vin_slow) v(vout_slow)
 
 * check the output while EN is held at 0.3 V
 meas tran vout_hold max v(vout) from=0 to=5u

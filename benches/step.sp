@@ -18,8 +18,13 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 iload vout 0 pwl(0 0 25u 0 26u 10m 45u 10m 46u 0)
 
 .control
-save v(vout)
+save v(vout) @iload[current]
 tran 5n 65u 0 10n
+
+* write the output and the load current for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.dat v(vout) @iload[current]
 
 * levels before each edge and at the end
 meas tran vout_before avg v(vout) from=24u to=25u
