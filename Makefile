@@ -77,3 +77,13 @@ record-mismatch: gds
 	@status=0; $(MISMATCH_SIM) > build/record_mismatch.log 2>&1 || status=$$?; \
 	$(PYTHON) -m schtill.records mismatch build/signoff/schtill.sim.dc/spec/values.csv \
 		--samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_SIM)" --status $$status --out runs/mismatch_dc_tt.md
+
+# Draw the datasheet's typical curves from a sign-off run, or from signoff sim runs beside it
+PLOT_RUNS ?= build/signoff/schtill
+PSR_SPECTRUM ?= runs/psr_spectrum.csv
+PLOT_DIR ?= doc/img
+PLOTS ?=
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m schtill.plots --runs $(PLOT_RUNS) --psr $(PSR_SPECTRUM) --out $(PLOT_DIR) $(PLOTS)

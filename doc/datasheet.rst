@@ -160,6 +160,56 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - at most 6 deg
      - model and extracted
 
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` (``python3 -m schtill.plots``) from the
+run folders of a sign-off run. By default it reads build/signoff/schtill, and
+for a bench that has no folder there it reads the folder that ``signoff sim``
+leaves for that bench (build/signoff/schtill.sim.step for the step bench). The
+view is read from the netlists of each run, and "extracted" has the same
+meaning as in the table above.
+
+Phase margin against load
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase margin at the VPT probe against load at the five corners will be
+drawn from the loop bench of a full sign-off run, which has not been run with
+the plot script yet.
+
+Main loop Q against load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Q of the main loop's complex pair (FB probe) against load at the five
+corners will be drawn from the same sign-off run.
+
+Load step
+~~~~~~~~~
+
+.. figure:: img/load_step.png
+   :width: 100%
+
+   Output during the 0 to 10 mA load step with 1 us edges at tt and ss_hot,
+   from ``signoff sim signoff/schtill.toml step --corner tt,ss_hot`` at commit
+   c6ddbf8 on the extracted view.
+
+Supply rejection against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply rejection against frequency at 10 mA (the model at every corner
+and the transistors at tt) will be drawn from the record of the rejection
+spectra, which has not been written yet.
+
+Start-up
+~~~~~~~~
+
+.. figure:: img/startup.png
+   :width: 100%
+
+   Output at tt for the EN edges and the 10 us and 200 us supply ramps at no
+   load and 10 mA, from ``signoff sim signoff/schtill.toml startup --corner
+   tt`` at commit c6ddbf8 on the extracted view.
+
 Area
 ----
 
