@@ -77,3 +77,41 @@ record-mismatch: gds
 	@status=0; $(MISMATCH_SIM) > build/record_mismatch.log 2>&1 || status=$$?; \
 	$(PYTHON) -m schtill.records mismatch build/signoff/schtill.sim.dc/spec/values.csv \
 		--samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_SIM)" --status $$status --out runs/mismatch_dc_tt.md
+
+# Supply-rejection spectra and burst loads on the model fitted at every corner
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RECORD_DIR := build/records
+MODEL_FIT_SIM := $(SIGNOFF) sim signoff/schtill.toml model --corner
+PSR_SIM := $(SIGNOFF) sim $(RECORD_DIR)/schtill_records.toml psr_spectrum --corner tt
+PSR_RUN_LOG := build/signoff/schtill_records.sim.psr_spectrum/spec/psr_spectrum/tt/run.log
+
+.PHONY: record-fits record-psr record-burst
+
+# Keep each fit's log, header, cells and compiled model; a failed fit is noted in its status for the record
+record-fits: gds
+	@for corner in $(RECORD_CORNERS); do \
+		echo "== model fit at $$corner"; \
+		fit=$(RECORD_DIR)/fits/$$corner; rm -rf $$fit; mkdir -p $$fit; \
+		status=0; $(MODEL_FIT_SIM) $$corner > $$fit/signoff.log 2>&1 || status=$$?; \
+		for name in command.log header.spice cells.spice schtill_ldo.osdi; do \
+			if [ -f build/signoff/schtill.sim.model/spec/model/$$corner/$$name ]; then \
+				cp build/signoff/schtill.sim.model/spec/model/$$corner/$$name $$fit/; fi; \
+		done; \
+		echo $$status > $$fit/status; \
+	done
+
+record-psr: record-fits
+	@mkdir -p runs; rm -rf $(RECORD_DIR)/psr build/signoff/schtill_records.sim.psr_spectrum
+	@status=0; $(PYTHON) -m schtill.records psr-bench --out-dir $(RECORD_DIR) || status=$$?; \
+	if [ $$status -eq 0 ]; then \
+		echo "== transistors' spectrum at tt"; \
+		$(PSR_SIM) > $(RECORD_DIR)/psr_transistors.log 2>&1 || status=$$?; \
+	fi; \
+	$(PYTHON) -m schtill.records psr --fits $(RECORD_DIR)/fits --corners $(RECORD_CORNERS) --work $(RECORD_DIR)/psr \
+		--transistors $(PSR_RUN_LOG) --transistor-status $$status \
+		--command "make record-psr" --out runs/psr_spectrum.md --csv runs/psr_spectrum.csv
+
+record-burst: record-fits
+	@mkdir -p runs; rm -rf $(RECORD_DIR)/burst
+	@$(PYTHON) -m schtill.records burst --fits $(RECORD_DIR)/fits --corners $(RECORD_CORNERS) --work $(RECORD_DIR)/burst \
+		--command "make record-burst" --out runs/burst_load.md --csv runs/burst_load.csv

@@ -259,6 +259,46 @@ def psr_deck(run, instance, extra=""):
         f"meas ac gain_1m find vdb(vout) at={PSR_HZ:g}", "print gain_1m", ".endc", ".end", ""])
 
 
+def psr_spectrum_deck(run, instance, extra="", points_per_decade=20):
+    # The psr deck's circuit swept from 10 Hz to 100 MHz, with no load and at 10 mA
+    sweep = f"ac dec {points_per_decade} 10 100meg"
+    return "\n".join([
+        deck_head(run, "supply rejection spectrum of the model"), extra,
+        ".param iload=0 acvin=1", bench_sources(), instance, "rload vout 0 1e12",
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(vout)",
+        "* The transient from the full supply runs away at no load, because the stages have no rails,",
+        "* so the no-load operating point is found by Newton and checked for regulation instead.",
+        "op", "let vout_0ma = v(vout)", "print vout_0ma",
+        sweep, "wrdata psr_0ma.dat v(vout)",
+        "alter rload = 120", "optran 0 0 0 10n 100u 0",
+        "op", "let vout_10ma = v(vout)", "print vout_10ma",
+        sweep, "wrdata psr_10ma.dat v(vout)",
+        ".endc", ".end", ""])
+
+
+def level_name(level_ma):
+    return f"vout_{level_ma:g}ma".replace(".", "p")
+
+
+def burst_deck(run, instance, sources, stop_us, levels, extra="", step_ns=5):
+    # Load currents as PWL sources from VOUT, each starting at 0 A
+    lines = [deck_head(run, "burst loads on the model"), extra, ".param iload=0 acvin=0", bench_sources(), instance]
+    for name, points in sources:
+        pairs = " ".join(f"{time_us:.6g}u {current_ma:.6g}m" for time_us, current_ma in points)
+        lines.append(f"i{name} vout 0 pwl({pairs})")
+
+    # Settled output at each load level, by Newton, because the transient from the full supply
+    # runs away at no load (see psr_spectrum_deck)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(vout)"]
+    for level in levels:
+        name = level_name(level)
+        lines += [f"alterparam iload = {level * 1e-3:.6g}", "reset", "op", f"let {name} = v(vout)", f"print {name}"]
+    lines += ["alterparam iload = 0", "reset", "op", "let vout_dc = v(vout)", "print vout_dc",
+              f"tran {step_ns}n {stop_us:.6g}u 0 {step_ns}n", "wrdata burst.dat v(vout)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def block_deck(run, block, ops, loads):
     ports = BLOCKS[block]
     lines = [deck_head(run, f"admittances of {block} at the core's operating points")]
