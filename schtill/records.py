@@ -629,7 +629,7 @@ def burst_findings(results):
         sentences.append(f"At {slow_corner} {edge_text(slow_figure['edge'])} does not settle to 1% before the next edge, "
                          f"and {unsettled} edges over all corners do not.")
     else:
-        sentences.append(f"Every edge settles to 1% before the next one, the slowest in {slow_figure['settle_us']:.2f} us "
+        sentences.append(f"Every edge judged settles to 1% before the next one, the slowest in {slow_figure['settle_us']:.2f} us "
                          f"at {slow_corner} on {edge_text(slow_figure['edge'])}.")
     return " ".join(sentences)
 
