@@ -669,7 +669,8 @@ def burst_text(fits, results, failures, command, commit, csv_path):
              "An edge whose output is still outside that band at the next edge does not settle, and its settle_us "
              "is left empty in the data. The operating points come from Newton, because the model's transient from "
              "the full supply runs away at no load. Its stages have no rails, so nothing holds G once the pass "
-             "device is off.", "",
+             "device is off, and a fast release to no load turns the pass device off in the same way. A settling time "
+             "of 0 means that the output stays within the band.", "",
              "Note that the model's stages are linear about their working point and cannot slew, so on the fastest "
              "edges its deviation can read lower than the transistors' would.", "",
              "## Sequence", "",
