@@ -1,7 +1,7 @@
 schtill loop_fb: Tian probe at FB to INN over load
 
 .param vdd=1.8 ven=1.2 vref=1.0 iload=0
-.param acv_fb=0 aci_fb=0
+.param acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0
 
 * supply, reference and enable
 vin vin 0 {vdd}
@@ -17,12 +17,12 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 * VOUT low; at 1.2 V it draws iload within 1e-6 and adds under 0.2 uS.
 bload vout 0 i={iload}*0.5*(1 + tanh((v(vout) - 0.8)/0.05))
 
-* Tian probe, a series source and an injected current
+* Tian probes, a series source and an injected current each. Both stay in
+* both loop decks, so that the two decks solve the same matrix.
+vtian_vpt vpt vout dc 0 ac {acv_vpt}
+itian_vpt 0 vout dc 0 ac {aci_vpt}
 vtian_fb fb inn dc 0 ac {acv_fb}
 itian_fb 0 inn dc 0 ac {aci_fb}
-
-* the other probe point closed
-vtian_vpt vpt vout dc 0
 
 .control
 * Find every operating point by a 60 us transient from the full supply, which

@@ -58,6 +58,10 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
     parameter real g2s = -1e-6;
     parameter real g2s_load = 0;
     parameter real cgd2 = 0.05e-12 from [0:inf);
+
+    // rails of the stage outputs
+    parameter real grail = 1e-3 from (0:inf);
+    parameter real vrail = 0.01 from (0:inf);
     parameter real c2 = 0.2e-12 from [0:inf);
 
     // feedback stage, one set for each half-cell
@@ -138,6 +142,15 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
         I(N1, G) <+ cgd2 * ddt(V(N1, G));
         I(G, GND) <+ c2 * ddt(V(G, GND));
         I(G, VIN) <+ (1.0 - en) * gpull * V(G, VIN);
+
+        // rails. The stages are linear, so without these a large step drives G
+        // past VIN and N1 below GND and the loop never recovers.
+        I(X, VIN) <+ grail * vrail * ln(1.0 + limexp(V(X, VIN) / vrail));
+        I(GND, X) <+ grail * vrail * ln(1.0 + limexp(V(GND, X) / vrail));
+        I(N1, VIN) <+ grail * vrail * ln(1.0 + limexp(V(N1, VIN) / vrail));
+        I(GND, N1) <+ grail * vrail * ln(1.0 + limexp(V(GND, N1) / vrail));
+        I(G, VIN) <+ grail * vrail * ln(1.0 + limexp(V(G, VIN) / vrail));
+        I(GND, G) <+ grail * vrail * ln(1.0 + limexp(V(GND, G) / vrail));
 
         // feedback stage, NMOS half-cell
         I(VOUT, IN_N) <+ cfn * ddt(V(VOUT, IN_N));

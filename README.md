@@ -109,6 +109,9 @@ make test       # pytest, make rules, then signoff run on every configuration in
 make crossings  # the regulator's benches at the crossings outside the specification's corners (not in CI)
 make model      # compile the Verilog-A model into build/schtill_ldo.osdi
 make record-mismatch  # 300 fixed-seed mismatch samples of the dc bench at tt, summarised in runs/ (not in CI)
+make record-psr       # supply-rejection spectra on the model at every corner and on the transistors at tt, in runs/ (not in CI)
+make record-burst     # burst-load sequences on the model at every corner, in runs/ (not in CI)
+make plots            # the datasheet's curves from a sign-off run's folders and runs/psr_spectrum.csv (needs matplotlib)
 ```
 
 `make test` is what CI runs (`.ci/run`, which installs the Python packages first). signoff/schtill.toml signs every row of the specification with the four drawn cells taken from their extracted netlists (capacitance only) and the bias block and the divider from their schematics. Each drawn cell also has a configuration of its own (signoff/schtill_ea.toml and the others), which checks DRC, LVS and one row on that cell alone. The GDS is built by layout/draw_core.py from the kit's PCells and is never committed.
