@@ -16,9 +16,9 @@ iload vout 0 0
 xcload vout 0 cap_cmim w=258.2u l=258.2u
 
 .control
-* Find the operating point by a 60 us transient from the full supply alone.
-* One mismatch sample in 600 (tt, 2.5 V) failed Newton, gmin and source
-* stepping and then ngspice's own transient fallback, and regulates from this one.
+* Lengthen the transient fallback after Newton, gmin and source stepping to
+* 60 us in 10 ns steps. One mismatch sample in 600 (tt, 2.5 V) failed all
+* three and then ngspice's own 10 us fallback in 100 ns steps.
 optran 1 1 1 10n 60u 0
 save v(vout)
 dc iload 0 10m 0.25m

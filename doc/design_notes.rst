@@ -619,12 +619,26 @@ Records and sign-off time
 
 - The first 300-sample mismatch record of the dc bench at tt lost one run of
   600 (2.5 V, sample 30). Newton, gmin and source stepping failed with a
-  singular matrix, and ngspice's own transient fallback stopped with a
-  timestep too small at the bias block's NBC. A plain transient of the same
-  sample from zero regulated at 1.205 V with 63 uA from VIN, so the regulator
-  starts and only the operating-point search failed. optran with its own
-  supply ramp or with the Newton and stepping phases left in still failed or
-  ended the sweep off regulation (-13.6 V at 9.25 mA), and a 60 us transient
-  from the full supply alone (optran 1 1 1 10n 60u 0) found it and held it over
-  the sweep. The dc bench now starts that way, and the record's second run had
-  all 600 runs.
+  singular matrix, and ngspice's own transient fallback (10 us in 100 ns
+  steps) stopped with a timestep too small at the bias block's NBC. A plain
+  transient of the same sample from zero regulated at 1.205 V with 63 uA from
+  VIN, so the regulator starts and only the operating-point search failed. A
+  transient from zero alone (optran 0 0 0) in 1, 5 or 10 ns steps failed the
+  same way, and with a 10 us supply ramp it found a point from which the
+  sweep left regulation (-13.6 V at 9.25 mA). Keeping Newton and both
+  steppings and lengthening the fallback to 60 us in 10 ns steps (optran 1 1 1
+  10n 60u 0) found it and held it over the sweep. The dc bench now does that,
+  and the record's second run had all 600 runs.
+- The first run of the split loop benches lost loop_fb at ss_hot. Its
+  transient operating point at 10 uA stopped with a timestep too small,
+  where the combined deck had passed at every corner and load. The split decks
+  had each dropped the other probe's current source, so the matrix differed
+  from the combined deck's. Both decks now hold all four probe sources, as the
+  combined deck did, and differ only in the probe that they drive.
+- The model's stages are linear, so the first burst-load record ran away at
+  every corner on a 7 to 0 mA release in 100 ns. G rose past VIN without
+  limit and N1 fell below GND, so the pass device never turned on again. Each
+  of X, N1 and G now has a soft rail at VIN and at GND, a current of
+  grail vrail ln(1 + exp(V / vrail)) beyond the rail with grail 1 mS and
+  vrail 10 mV. It stays under 1e-13 A while a node is 0.2 V or more inside
+  its rails, and the fitted working points at 1 mA are 0.5 V or more inside.
