@@ -7,8 +7,8 @@ external capacitor. It runs from a 1.5 to 2.5 V rail and is stable with
 meant for the synthesizer and LNA supplies of a 2.4 GHz radio whose rail is
 shared with digital logic.
 
-This is a draft. The typical curves are not drawn yet, and the rows that miss
-their limits are listed at the end.
+Three figures of the specification are not met yet. They are listed at the
+end.
 
 Pins
 ----
@@ -41,18 +41,21 @@ reference         1.0 V through 10 kOhm
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of ``signoff run signoff/schtill.toml`` at
-commit 96274f9 on five corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C),
+The figures come from ``signoff run signoff/schtill.toml --release`` at
+commit 733ded6 (run "release" below), whose figures equal those of the CI run
+at 96274f9, on five corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C),
 ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The
 amplifier, feedback stage, compensation capacitors and pass device are taken
 from their extracted layouts (capacitance only), the bias block and divider
 from their schematics (view "extracted" below). Typical is the tt value,
-minimum and maximum are over the five corners. Row 7 comes from ``signoff sim
-signoff/schtill.toml model`` at commit 4d2d745 on the same view.
+minimum and maximum are over the five corners. The release run lost the FB
+probe at ss_hot, which comes from ``signoff sim signoff/schtill.toml loop_fb``
+at d7ca504 (run "loop_fb sim"). The model's figures come from the model bench
+of the release run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 26 8 8 8 12 8
+   :widths: 22 24 8 8 8 12 8 10
 
    * - figure
      - condition
@@ -61,6 +64,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - max
      - limit
      - view
+     - run
    * - output voltage
      - 1 mA, after enable
      - 1.198 V
@@ -68,6 +72,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 1.199 V
      - 1.164 to 1.236 V
      - extracted
+     - release
    * - output voltage over load and line
      - 0 to 10 mA, VIN 1.5 and 2.5 V
      - 1.194 V
@@ -75,6 +80,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 1.199 V
      - 1.164 to 1.236 V
      - extracted
+     - release
    * - output voltage with mismatch
      - as above, 20 fixed-seed samples at each corner
      - 1.184 V
@@ -82,6 +88,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 1.212 V
      - 1.164 to 1.236 V
      - extracted
+     - release
    * - phase margin, every loop (VPT probe)
      - zero load and 20 loads to 10 mA
      - 47.3 deg
@@ -89,6 +96,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      -
      - at least 45 deg
      - extracted
+     - release
    * - phase margin, main loop (FB probe)
      - zero load and 20 loads to 10 mA
      - 46.7 deg
@@ -96,6 +104,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      -
      - at least 45 deg
      - extracted
+     - release and loop_fb sim
    * - load-step deviation
      - 0 to 10 mA and back, 1 us edges
      -
@@ -103,6 +112,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 216 mV
      - at most 180 mV
      - extracted
+     - release
    * - load-step settling to 1%
      - as above
      -
@@ -110,6 +120,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 6.21 us
      - at most 10 us
      - extracted
+     - release
    * - light-load step settling to 1%
      - 0 to 100 uA and back, 100 ns edges
      -
@@ -117,6 +128,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 2.96 us
      - at most 10 us
      - extracted
+     - release
    * - supply rejection at 10 kHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
      - 26.4 dB
@@ -124,6 +136,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      -
      - at least 36 dB
      - extracted
+     - release
    * - supply rejection at 1 MHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
      - 0.3 dB
@@ -131,6 +144,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      -
      - at least 20 dB (stretch)
      - extracted
+     - release
    * - start-up time to 2%
      - EN edge, no load and 10 mA
      -
@@ -138,6 +152,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 9.45 us
      - at most 20 us
      - extracted
+     - release
    * - start-up peak
      - EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps
      -
@@ -145,6 +160,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 1.499 V
      - at most 1.32 V
      - extracted
+     - release
    * - quiescent current
      - no load, tt
      -
@@ -152,6 +168,7 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      -
      - at most 120 uA
      - extracted
+     - release
    * - model phase-margin error
      - VPT probe, 1 mA
      -
@@ -159,6 +176,15 @@ signoff/schtill.toml model`` at commit 4d2d745 on the same view.
      - 0.35 deg
      - at most 6 deg
      - model and extracted
+     - release
+   * - supply rejection at 1 MHz, model
+     - 10 mA, at each corner's supply
+     - -1.0 dB
+     - 1.4 dB
+     -
+     - at least 20 dB (stretch)
+     - model
+     - release
 
 Typical curves
 --------------
@@ -173,15 +199,23 @@ meaning as in the table above.
 Phase margin against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The phase margin at the VPT probe against load at the five corners will be
-drawn from the loop bench of a full sign-off run, which has not been run with
-the plot script yet.
+.. figure:: img/pm_load.png
+   :width: 100%
+
+   Phase margin at the VPT probe against load at the five corners, with zero
+   load at the left edge, from the loop bench of the release run at 733ded6 on
+   the extracted view. The least margin is 47.3 deg at ff_cold near 127 uA.
 
 Main loop Q against load
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Q of the main loop's complex pair (FB probe) against load at the five
-corners will be drawn from the same sign-off run.
+.. figure:: img/q_load.png
+   :width: 100%
+
+   Q of the main loop's complex pair (FB probe) against load at the five
+   corners, from ``signoff sim signoff/schtill.toml loop_fb`` at 3c32b60 on the
+   extracted view. A load whose non-dominant poles are real has no pair and is
+   left out.
 
 Load step
 ~~~~~~~~~
@@ -193,12 +227,30 @@ Load step
    from ``signoff sim signoff/schtill.toml step --corner tt,ss_hot`` at commit
    c6ddbf8 on the extracted view.
 
+For bursts of the synthesizer (3 mA) and the LNA (7 mA) with 100 ns to 1 us
+edges, runs/burst_load.md gives the model's deviation and settling per edge
+at every corner (``make record-burst`` at 3ce5a74). Every edge settles to 1%
+before the next one. Between 3 and 10 mA the largest deviation is 143 mV
+(ss_hot, 10 to 3 mA in 100 ns). The release from 7 mA to no load in 100 ns
+and the step that follows it deviate by up to 344 mV (ss_hot), because the
+model's G rests on its soft rail at VIN after the release and the model leaves
+out the feedback stage's slope clamp, so treat those two edges as a model
+figure only.
+
 Supply rejection against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply rejection against frequency at 10 mA (the model at every corner
-and the transistors at tt) will be drawn from the record of the rejection
-spectra, which has not been written yet.
+.. figure:: img/psr_spectrum.png
+   :width: 100%
+
+   Supply rejection against frequency at 10 mA, from ``make record-psr`` at
+   3ce5a74 (runs/psr_spectrum.md): the Verilog-A model fitted at each corner
+   as lines, the transistors at tt (extracted view) at one point per decade as
+   markers. Near 1 MHz the rejection falls to about 0 dB at every corner.
+
+The model follows the transistors within 1.8 dB from 10 kHz to 100 MHz at tt,
+but reads up to 10.8 dB low at 10 mA below 1 kHz, so use the transistor
+figures there.
 
 Start-up
 ~~~~~~~~

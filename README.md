@@ -43,7 +43,7 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 
 ## Results
 
-The transistor figures below come from the CI run of `signoff run signoff/schtill.toml` on a clean clone at commit 96274f9, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from `signoff sim signoff/schtill.toml model --corner C` at commit 4d2d745 on the same view. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
+The transistor figures below come from `signoff run signoff/schtill.toml --release` on a clean clone at commit 733ded6, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Every figure of that run equals the one of the CI run at 96274f9. That run lost the FB probe at ss_hot to a failed operating point, so the FB row at ss_hot comes from `signoff sim signoff/schtill.toml loop_fb --corner ss_hot` at d7ca504, whose deck solves the same matrix as the CI run's. Row 7 and the model's rejection come from the model bench of the same release run. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
 | row | figure | limit | worst value | where | view | status |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The transistor figures below come from the CI run of `signoff run signoff/schtil
 | own | phase margin of the main loop at the FB probe | at least 45 deg | 46.71 deg | ff_cold, 10 mA | extracted | met |
 | own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 2.96 us | ss_hot | extracted | met |
 
-At 10 mA the loop_fb bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat):
+At 10 mA the loop_fb bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat). The VPT margins come from the loop bench:
 
 | corner | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
 |---|---|---|---|---|
@@ -93,9 +93,19 @@ The model bench fits the Verilog-A model at each corner and compares the two at 
 | schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
 | schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
 
-The cell areas, DRC and LVS come from the same CI run (`signoff run signoff/schtill_{cell}.toml`), where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. That run took 4654 s and ended SIGNOFF OPEN for the regulator, with every failure on the pending list, and the divider fault was caught.
+The cell areas, DRC and LVS come from the CI run at 96274f9 (`signoff run signoff/schtill_{cell}.toml`), where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. That run took 4654 s and ended SIGNOFF OPEN for the regulator, with every failure on the pending list, and the divider fault was caught.
 
-Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The capacitor fault (tests/faults/comp_cap.patch, Cc drawn at a tenth of its size) is written and fails row 2 on a patched copy at tt, but it is not yet an entry of the sign-off, because its run repeats the loop bench at five corners. It is listed in signoff/pending.
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. The capacitor fault (tests/faults/comp_cap.patch, Cc drawn at a tenth of its size) runs only in a release run, because its patched loop rings and the loop bench at ff_hot then runs about an hour. In the release run at 733ded6 it failed the phase-margin row at every corner it finished (8.64 deg at tt).
+
+## Long records
+
+These are too long for CI. Each is written under runs/ by its make target with the command, the commit and the view that made it, and a failed run is written too.
+
+| record | target | view | what it shows |
+|---|---|---|---|
+| runs/mismatch_dc_tt.md | make record-mismatch | transistors, extracted | 300 fixed-seed samples at tt, 1.5 and 2.5 V: mean 1.197 V, sigma 4.6 to 4.8 mV, worst 1.1771 V (sample 251), none outside 1.164 to 1.236 V |
+| runs/psr_spectrum.md, .csv | make record-psr | model at every corner, transistors at tt | rejection at 10 mA from 10 Hz to 100 MHz: 26.5 to 44.1 dB at 10 kHz over the corners (ss_hot lowest), near 0 dB around 1 MHz at every corner (-1.4 dB at ss_cold, 1.26 MHz), rising again above 10 MHz; at no load a dip to -8.0 dB near 450 kHz (ss_hot). At tt the model is within 1.8 dB of the transistors from 10 kHz to 100 MHz, and 10.8 dB low at 10 mA below 1 kHz |
+| runs/burst_load.md, .csv | make record-burst | model at every corner | a 3 mA synthesizer and a 7 mA LNA in bursts over 420 us, 14 edges of 100 ns to 1 us. Every edge settles to 1% before the next one. Between 3 and 10 mA the worst deviation is 143 mV (ss_hot, 10 to 3 mA in 100 ns). A release from 7 mA to no load in 100 ns and the step after it deviate by up to 344 mV (ss_hot) and settle in up to 15.3 us (ss_cold), because the model's G rests on its soft rail at VIN and the model has no slope clamp, so those edges are a model figure only |
 
 ## Using it
 
@@ -124,8 +134,9 @@ The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench
 
 ## Documents
 
-- doc/datasheet.rst: the datasheet for the integrator (a draft, without its curves yet).
+- doc/datasheet.rst: the datasheet for the integrator, with its typical curves.
 - doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
 - doc/design_notes.rst: each design failure met while building, with its cause and fix.
 - doc/crossings.rst: the regulator at the crossings outside the specification's corners.
-- doc/img/: pictures of the four drawn cells.
+- doc/img/: the datasheet's curves (drawn by `make plots`) and pictures of the four drawn cells.
+- runs/: the long records, each with the command and commit that made it.
