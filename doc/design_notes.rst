@@ -613,6 +613,20 @@ traced yet.
   five corners, which with both probes in one bench added about 40 minutes to
   CI. The probes are now two benches, loop (VPT) and loop_fb (FB), which run
   side by side, and the fault repeats only the VPT bench.
+- In the release run at 733ded6 the Cc fault failed row 2 at tt (8.64
+  degrees), ss_cold and ss_hot, but at ff_cold (379 uA) and ff_hot (546 uA)
+  the patched loop's return ratio never reached 0 dB, so those runs gave no
+  margin, the row was an error rather than a failure, and signoff did not
+  count the fault as caught. Its loop bench at ff_hot also ran about an hour.
+  The model, fitted at each corner and with each compensation capacitor cut
+  in turn, gives the Cc fault a margin near or below zero from about 300 uA at
+  both ff corners, so a loop that may not settle is the likely cause. Cut to a
+  tenth, Cm, Cf and C_N1b each gave margins below zero at light load, and
+  C_N1a gave 22 degrees at ss_hot and at least 45.6 elsewhere. The drawing
+  places capacitors in whole 1 pF units, so the fault planted in CI draws
+  C_N1a as one unit, a third of its 3 pF, for which the model gives 28.5
+  degrees at ss_hot at zero load and at least 46.6 degrees elsewhere. The Cc
+  fault stays at release and in signoff/pending.
 
 Records and sign-off time
 -------------------------
