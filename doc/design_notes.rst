@@ -625,8 +625,11 @@ traced yet.
   C_N1a gave 22 degrees at ss_hot and at least 45.6 elsewhere. The drawing
   places capacitors in whole 1 pF units, so the fault planted in CI draws
   C_N1a as one unit, a third of its 3 pF, for which the model gives 28.5
-  degrees at ss_hot at zero load and at least 46.6 degrees elsewhere. The Cc
-  fault stays at release and in signoff/pending.
+  degrees at ss_hot at zero load and at least 46.6 degrees elsewhere. On a
+  patched copy of 435ee07 the loop bench gave 37.41 degrees at ss_hot and
+  45.57 to 61.67 degrees at the other corners, every run with a margin
+  (``signoff sim signoff/schtill.toml loop``). The Cc fault stays at release
+  and in signoff/pending.
 
 Records and sign-off time
 -------------------------

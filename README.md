@@ -95,7 +95,7 @@ The model bench fits the Verilog-A model at each corner and compares the two at 
 
 The cell areas, DRC and LVS come from the CI run at 96274f9 (`signoff run signoff/schtill_{cell}.toml`), where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. That run took 4654 s and ended SIGNOFF OPEN for the regulator, with every failure on the pending list, and the divider fault was caught.
 
-Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. Three faults are planted on copies in every CI run: the divider tapped one unit off (reg fails), a layout slip in the pass array (DRC or LVS fails) and C_N1a drawn as one 1 pF unit, a third of its 3 pF (tests/faults/comp_cn1.patch, row 2 fails at ss_hot). A fourth, Cc drawn at a tenth of its size (tests/faults/comp_cap.patch), is planted only in a release run, because its loop bench at ff_hot runs about an hour. In the release run at 733ded6 it failed row 2 at tt (8.64 deg), ss_cold and ss_hot, but at ff_cold and ff_hot, where the patched loop's margin is near or below zero, its operating point gave no margin, so signoff did not count it as caught. It is listed in signoff/pending.
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. Three faults are planted on copies in every CI run: the divider tapped one unit off (reg fails), a layout slip in the pass array (DRC or LVS fails) and C_N1a drawn as one 1 pF unit, a third of its 3 pF (tests/faults/comp_cn1.patch, row 2 fails at ss_hot with 37.41 deg on a patched copy). A fourth, Cc drawn at a tenth of its size (tests/faults/comp_cap.patch), is planted only in a release run, because its loop bench at ff_hot runs about an hour. In the release run at 733ded6 it failed row 2 at tt (8.64 deg), ss_cold and ss_hot, but at ff_cold and ff_hot, where the patched loop's margin is near or below zero, its operating point gave no margin, so signoff did not count it as caught. It is listed in signoff/pending.
 
 ## Long records
 
