@@ -16,6 +16,8 @@ sim:
 	@$(SIGNOFF) sim signoff/schtill.toml loop --corner tt | grep -oE 'pm_min_(deg|load_ua)=[^,]*'
 	@echo "== loop_fb at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml loop_fb --corner tt | grep -oE 'fb_pm_min_(deg|load_ua)=[^,]*'
+	@echo "== loop_g at tt"
+	@$(SIGNOFF) sim signoff/schtill.toml loop_g --corner tt | grep -oE 'g_pm_min_(deg|load_ua)=[^,]*'
 	@echo "== iq at tt"
 	@$(SIGNOFF) sim signoff/schtill.toml iq --corner tt | grep -o 'iq_ua=[^,]*'
 
@@ -60,7 +62,7 @@ rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
 
 # Run the regulator's benches at the crossings outside the specification's corners (not in CI)
-CROSSING_BENCHES := reg bias_start psr step light_step startup loop loop_fb
+CROSSING_BENCHES := reg bias_start psr step light_step startup loop loop_fb loop_g
 
 .PHONY: crossings
 crossings: gds

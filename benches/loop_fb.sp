@@ -1,7 +1,7 @@
 schtill loop_fb: Tian probe at FB to INN over load
 
 .param vdd=1.8 ven=1.2 vref=1.0 iload=0
-.param acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0
+.param acv_vpt=0 aci_vpt=0 acv_fb=0 aci_fb=0 acv_g=0 aci_g=0
 
 * supply, reference and enable
 vin vin 0 {vdd}
@@ -11,18 +11,20 @@ ven ensrc 0 {ven}
 ren ensrc en 1k
 
 .include ../ip/schtill_core.spice
-xcore vin 0 en vref vout vpt fb inn schtill_core
+xcore vin 0 en vref vout vpt fb inn g gp schtill_core
 xcload vout 0 cap_cmim w=258.2u l=258.2u
 * The load fades out below 0.8 V, so that the operating point cannot settle with
 * VOUT low; at 1.2 V it draws iload within 1e-6 and adds under 0.2 uS.
 bload vout 0 i={iload}*0.5*(1 + tanh((v(vout) - 0.8)/0.05))
 
-* Tian probes, a series source and an injected current each. Both stay in
-* both loop decks, so that the two decks solve the same matrix.
+* Tian probes, a series source and an injected current each. All three stay
+* in every loop deck, so that the decks solve the same matrix.
 vtian_vpt vpt vout dc 0 ac {acv_vpt}
 itian_vpt 0 vout dc 0 ac {aci_vpt}
 vtian_fb fb inn dc 0 ac {acv_fb}
 itian_fb 0 inn dc 0 ac {aci_fb}
+vtian_g g gp dc 0 ac {acv_g}
+itian_g 0 gp dc 0 ac {aci_g}
 
 .control
 * Find every operating point by a 60 us transient from the full supply, which

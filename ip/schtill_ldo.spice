@@ -2,6 +2,6 @@
 
 .subckt schtill_ldo VIN GND EN VREF VOUT
 
-xcore VIN GND EN VREF VOUT VOUT FB FB schtill_core
+xcore VIN GND EN VREF VOUT VOUT FB FB G G schtill_core
 
 .ends schtill_ldo

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-PROBES = ("vpt", "fb")
+PROBES = ("vpt", "fb", "g")
 BENCH_LOADS = 21
 COLUMNS = 13
 MIN_POINTS_PER_DECADE = 10
@@ -25,7 +25,7 @@ FULL_LOAD = 10e-3
 DC_PHASE_LIMIT_DEG = 10.0
 
 VECTOR = re.compile(r"^([a-z][a-z0-9_]*)\.([vi])\((.+)\)$", re.IGNORECASE)
-PROBE_FILE = re.compile(r"^tian_(vpt|fb)_(\d+)\.dat$")
+PROBE_FILE = re.compile(r"^tian_(vpt|fb|g)_(\d+)\.dat$")
 
 
 class LoopError(Exception):
@@ -74,6 +74,7 @@ class LoadResult:
     load: float
     vpt: Margins | None
     fb: Margins | None
+    g: Margins | None
     pair: PairFit | None
     pair_note: str
     gain_10k_db: float | None
@@ -408,20 +409,21 @@ def analyse(directory, expected_loads=None, probes=PROBES):
 
     results = []
     for index, load in enumerate(loads):
-        found = dict.fromkeys(PROBES)
+        found, ratios = dict.fromkeys(PROBES), {}
         for probe in probes:
             table = tables[index, probe]
-            ratio = return_ratio(table)
-            found[probe] = margins(table.frequency, ratio, table.path)
+            ratios[probe] = return_ratio(table)
+            found[probe] = margins(table.frequency, ratios[probe], table.path)
         if found["fb"] is None:
-            results.append(LoadResult(index, load, found["vpt"], None, None, "", None, None, None, None))
+            results.append(LoadResult(index, load, found["vpt"], None, found["g"], None, "", None, None, None, None))
             continue
 
         # Fit the pair and read the gains on the main loop alone
+        table, ratio = tables[index, "fb"], ratios["fb"]
         pair, note = fit_pair(table.frequency, ratio, found["fb"].ugf)
         gain_10k = gain_at(table.frequency, ratio, RIPPLE_HZ, table.path)
         first = (table.frequency[0], 20.0 * math.log10(max(abs(ratio[0]), 1e-300)), math.degrees(np.angle(ratio[0])))
-        results.append(LoadResult(index, load, found["vpt"], found["fb"], pair, note, gain_10k, first[1], first[2], first[0]))
+        results.append(LoadResult(index, load, found["vpt"], found["fb"], found["g"], pair, note, gain_10k, first[1], first[2], first[0]))
     return results
 
 
@@ -445,6 +447,9 @@ def figure_lines(results, probes=PROBES):
         worst_fb = worst_load(results, "fb")
         lines += [f"fb_pm_min_deg = {worst_fb.fb.pm:.2f}", f"fb_pm_min_load_ua = {number(worst_fb.load * 1e6)}"]
         lines += full_load_lines(results[-1])
+    if "g" in probes:
+        worst_g = worst_load(results, "g")
+        lines += [f"g_pm_min_deg = {worst_g.g.pm:.2f}", f"g_pm_min_load_ua = {number(worst_g.load * 1e6)}"]
     for result in results:
         kk = f"{result.index:02d}"
         lines.append(f"load_ua_{kk} = {number(result.load * 1e6)}")
@@ -519,7 +524,7 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("directory", nargs="?", help="folder with tian_loads.dat and the tian_PROBE_kk.dat files")
     source.add_argument("--bench", action="store_true", help="read $SIGNOFF_DIR as the post step of the loop bench")
-    parser.add_argument("--probe", choices=PROBES, help="read this probe alone (default: both)")
+    parser.add_argument("--probe", choices=PROBES, help="read this probe alone (default: every probe)")
     arguments = parser.parse_args(argv)
     probes = (arguments.probe,) if arguments.probe else PROBES
 

@@ -39,20 +39,20 @@ VOUT_BAND = (1.164, 1.236)
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
 # Nodes of schtill_core read at each closed-loop operating point
-CORE_NODES = ("vout", "fb", "vref", "xcore.x", "xcore.n1", "xcore.n1s", "xcore.g", "xcore.isns",
+CORE_NODES = ("vout", "fb", "vref", "xcore.x", "xcore.n1", "xcore.n1s", "g", "xcore.isns",
               "xcore.nb", "xcore.pb", "xcore.shdn", "xcore.in_n", "xcore.in_p", "xcore.in_c")
 
 # Block ports in subcircuit order, with the core node that biases each
 BLOCKS = {
     "schtill_ea": (("VIN", "vin"), ("GND", None), ("INP", "vref"), ("INN", "fb"), ("X", "xcore.x"),
-                   ("N1", "xcore.n1"), ("N1S", "xcore.n1s"), ("G", "xcore.g"), ("NB", "xcore.nb"),
+                   ("N1", "xcore.n1"), ("N1S", "xcore.n1s"), ("G", "g"), ("NB", "xcore.nb"),
                    ("SHDN", "xcore.shdn"), ("ISNS", "xcore.isns")),
     "schtill_ccfb": (("VIN", "vin"), ("GND", None), ("IN_N", "xcore.in_n"), ("IN_P", "xcore.in_p"),
-                     ("IN_C", "xcore.in_c"), ("G", "xcore.g"), ("NB", "xcore.nb"), ("PB", "xcore.pb")),
+                     ("IN_C", "xcore.in_c"), ("G", "g"), ("NB", "xcore.nb"), ("PB", "xcore.pb")),
     "schtill_comp": (("VIN", "vin"), ("VOUT", "vout"), ("X", "xcore.x"), ("N1", "xcore.n1"),
                      ("N1S", "xcore.n1s"), ("IN_N", "xcore.in_n"), ("IN_P", "xcore.in_p"),
-                     ("IN_C", "xcore.in_c"), ("G", "xcore.g")),
-    "schtill_pass": (("VIN", "vin"), ("G", "xcore.g"), ("VPT", "vout"), ("ISNS", "xcore.isns")),
+                     ("IN_C", "xcore.in_c"), ("G", "g")),
+    "schtill_pass": (("VIN", "vin"), ("G", "g"), ("VPT", "vout"), ("ISNS", "xcore.isns")),
 }
 
 # Ports that each block is driven from, one AC run each
@@ -187,7 +187,7 @@ def core_op_deck(run):
     lines = [deck_head(run, "closed-loop operating points of schtill_core"),
              f".include {os.path.join(ROOT, 'ip', 'schtill_core.spice')}",
              ".param iload=0 acvin=0", bench_sources(),
-             "xcore vin 0 en vref vout vout fb fb schtill_core",
+             "xcore vin 0 en vref vout vout fb fb g g schtill_core",
              ".control"]
     # A transient from the full supply finds each operating point, as in the loop bench
     for load in LOADS:
@@ -592,7 +592,7 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
 
     # Working point
     values["vin0"] = run.vdd
-    values["vx0"], values["vn10"], values["vg0"] = op["xcore.x"], op["xcore.n1"], op["xcore.g"]
+    values["vx0"], values["vn10"], values["vg0"] = op["xcore.x"], op["xcore.n1"], op["g"]
     values["vinn0"], values["vinp0"] = op["xcore.in_n"], op["xcore.in_p"]
 
     # Stage 1, mirror node and stage 2, with a line through 1 mA and 10 mA
@@ -668,7 +668,7 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
     targets = []
     for load in (PROBE_LOAD, PSR_LOAD):
         y = pass_block[LOADS.index(load)]
-        targets.append((run.vdd - ops[load]["xcore.g"], run.vdd - ops[load]["vout"],
+        targets.append((run.vdd - ops[load]["g"], run.vdd - ops[load]["vout"],
                         y.conductance("VPT", "G"), y.conductance("VPT", "VPT")))
     law = fit_pass(vsg, vsd, current, run.thermal_voltage, targets, run.vdd - ops[PROBE_LOAD]["vout"])
     values["ispec"], values["vth"], values["nslope"], values["lambda"], values["lambda_ov"], values["dibl"] = law
@@ -678,7 +678,7 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
     values["cdb"] = max(y.capacitance("VPT", "VPT") - values["cgd"], 0.0)
     for load in (PROBE_LOAD, PSR_LOAD):
         y = pass_block[LOADS.index(load)]
-        vsg_op, vsd_op = run.vdd - ops[load]["xcore.g"], run.vdd - ops[load]["vout"]
+        vsg_op, vsd_op = run.vdd - ops[load]["g"], run.vdd - ops[load]["vout"]
         gm, gds = pass_small_signal(law, vsg_op, vsd_op, run.thermal_voltage)
         tag = f"{load * 1e3:g} mA"
         fitted.checks[f"pass_gm_err_pct_{load * 1e3:g}ma"] = 100 * check_close(
@@ -786,7 +786,7 @@ def bench(run):
     # Closed-loop operating points and the transistors' probes
     report(f"corner {run.corner}, {run.vdd} V, {run.temp} C")
     core_instance = (f".include {os.path.join(ROOT, 'ip', 'schtill_core.spice')}\n"
-                     "xcore vin 0 en vref vout vpt fb inn schtill_core")
+                     "xcore vin 0 en vref vout vpt fb inn g g schtill_core")
     texts = run_decks([(core, "core_op", core_op_deck(run)),
                        (transistors, "tian", tian_deck(run, core_instance, PROBE_LOAD)),
                        (core, "divider", divider_deck(run)),

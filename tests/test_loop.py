@@ -81,7 +81,7 @@ def write_case(directory, ratios, loads=None, frequency=SWEEP, **model):
 
 
 def measure(ratio, tmp_path, name="case", frequency=SWEEP, **model):
-    directory = write_case(tmp_path / name, [(ratio, ratio)], frequency=frequency, **model)
+    directory = write_case(tmp_path / name, [(ratio, ratio, ratio)], frequency=frequency, **model)
     return loop.analyse(str(directory))[0]
 
 
@@ -111,7 +111,8 @@ def analytic_ratio(frequency, load_resistance):
     s = 2j * np.pi * frequency
     load = 1 / (1 / load_resistance + s * 141e-12)
     receiver = 1 / (1 / 6e3 + s * 10.6e-12)
-    return 1000 * 0.5 / (1 + s * 1e3 * 44.7e-9) * receiver / (receiver + 2e3) * load / (load + 1e3)
+    gate = 1 / (1 / 1.5e3 + s * 44.7e-9)
+    return 1000 * 0.5 * gate / (gate + 1e3) * receiver / (receiver + 2e3) * load / (load + 1e3)
 
 
 def test_tian_formula_against_ngspice(tmp_path):
@@ -262,13 +263,16 @@ def test_worst_crossing_in_either_order(tmp_path, name, ratio, kind, position, d
     assert getattr(result.fb, kind) == pytest.approx(measured[position])
 
 
-@pytest.mark.parametrize("probe", ["vpt", "fb"])
+PREFIX = {"vpt": "", "fb": "fb_", "g": "g_"}
+
+
+@pytest.mark.parametrize("probe", loop.PROBES)
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
 def test_worst_load_in_either_order(tmp_path, probe, order):
     steady = 1 / (s + 1e-3) * pair(4, 0.8)
     shaky = 1 / (s + 1e-3) * pair(2, 1.5)
-    first = (shaky, steady) if probe == "vpt" else (steady, shaky)
-    ratios = [first, (steady, steady), (steady, steady)]
+    first = tuple(shaky if name == probe else steady for name in loop.PROBES)
+    ratios = [first, (steady,) * 3, (steady,) * 3]
     if order == "worst last":
         ratios.reverse()
     write_case(tmp_path, ratios, loads=[0.0, 1e-5, 1e-2])
@@ -276,14 +280,15 @@ def test_worst_load_in_either_order(tmp_path, probe, order):
     result = run_cli(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    prefix = "" if probe == "vpt" else "fb_"
-    other = "fb_" if probe == "vpt" else ""
+    prefix = PREFIX[probe]
     shaky_pm = reference_of(shaky)[0][-1][1]
     report(f"{probe}, {order}: {prefix}pm_min_deg {found[prefix + 'pm_min_deg']} at {found[prefix + 'pm_min_load_ua']} uA")
     assert found[prefix + "pm_min_deg"] == pytest.approx(shaky_pm, abs=0.1)
     assert found[prefix + "pm_min_load_ua"] == (0.0 if order == "worst first" else 10000.0)
     assert found[f"{probe}_pm_deg_01"] > found[prefix + "pm_min_deg"] + 10
-    assert found[other + "pm_min_deg"] > found[prefix + "pm_min_deg"] + 10
+    for other in loop.PROBES:
+        if other != probe:
+            assert found[PREFIX[other] + "pm_min_deg"] > found[prefix + "pm_min_deg"] + 10
 
 
 # Command line
@@ -297,7 +302,7 @@ def test_command_line_output(tmp_path):
     result = run_cli(CASES / "good")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    names = ["pm_min_deg", "pm_min_load_ua", "fb_pm_min_deg", "fb_pm_min_load_ua"]
+    names = ["pm_min_deg", "pm_min_load_ua", "fb_pm_min_deg", "fb_pm_min_load_ua", "g_pm_min_deg", "g_pm_min_load_ua"]
     for kk in ("00", "01"):
         names += [f"load_ua_{kk}"]
         names += [f"{probe}_{figure}_{kk}" for probe in loop.PROBES for figure in ("pm_deg", "gm_db", "ugf_mhz")]
@@ -306,8 +311,8 @@ def test_command_line_output(tmp_path):
     assert "the heaviest load is 1000 uA, not 10 mA" in result.stdout
 
     frequency, loads, ratios = cases.good_case()
-    for index, (vpt, fb) in enumerate(ratios):
-        for probe, ratio in (("vpt", vpt), ("fb", fb)):
+    for index, probes in enumerate(ratios):
+        for probe, ratio in zip(loop.PROBES, probes):
             gain, phase = reference_of(ratio)
             assert found[f"{probe}_pm_deg_{index:02d}"] == pytest.approx(min(pm for _, pm in gain), abs=0.3)
             assert found[f"{probe}_gm_db_{index:02d}"] == pytest.approx(min(gm for _, gm in phase), abs=0.1)
@@ -315,13 +320,15 @@ def test_command_line_output(tmp_path):
     assert found["fb_q_00"] == pytest.approx(1.2, rel=0.1)
     assert found["fb_fq_mhz_01"] == pytest.approx(4.0, rel=0.1)
     assert found["pm_min_deg"] == found["vpt_pm_deg_00"]
-    assert "least vpt phase margin" in result.stderr
+    assert found["g_pm_min_deg"] == found["g_pm_deg_00"]
+    assert found["g_pm_min_deg"] < found["fb_pm_min_deg"] < found["pm_min_deg"]
+    assert "least vpt phase margin" in result.stderr and "least g phase margin" in result.stderr
 
 
 def test_missing_figures_are_sentences(tmp_path):
     # Two real poles: no -180 deg crossing and no complex pair
     ratio = 1 / (s + 1e-3) / (1 + s / 3)
-    write_case(tmp_path, [(ratio, ratio)])
+    write_case(tmp_path, [(ratio, ratio, ratio)])
     result = run_cli(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -334,7 +341,7 @@ def test_missing_figures_are_sentences(tmp_path):
 def test_bench_mode_reads_signoff_dir(tmp_path):
     ratio = 1 / (s + 1e-3) * pair(3, 0.9)
     loads = [0.0] + list(np.logspace(-5, -2, 20))
-    write_case(tmp_path, [(ratio * (1 + 0.01 * index), ratio) for index in range(21)], loads=loads)
+    write_case(tmp_path, [(ratio * (1 + 0.01 * index), ratio, ratio) for index in range(21)], loads=loads)
     report("running --bench on 21 loads")
     result = run_cli("--bench", env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
@@ -344,35 +351,39 @@ def test_bench_mode_reads_signoff_dir(tmp_path):
     assert found["pm_min_load_ua"] == 10000
 
 
-# One probe at a time, as the two loop benches run it
+# One probe at a time, as the loop benches run it
 @pytest.mark.parametrize("probe", loop.PROBES)
 def test_one_probe_alone(tmp_path, probe):
     ratio = 1 / (s + 1e-3) * pair(3, 0.9)
-    write_case(tmp_path, [(ratio, 2 * ratio), (2 * ratio, ratio)], loads=[0.0, 10e-3])
-    other = "fb" if probe == "vpt" else "vpt"
-    for index in range(2):
-        os.remove(tmp_path / f"tian_{other}_{index:02d}.dat")
-    report(f"{probe} probe alone, {other} files removed")
+    write_case(tmp_path, [(ratio, 2 * ratio, 3 * ratio), (2 * ratio, ratio, ratio)], loads=[0.0, 10e-3])
+    others = [name for name in loop.PROBES if name != probe]
+    for other in others:
+        for index in range(2):
+            os.remove(tmp_path / f"tian_{other}_{index:02d}.dat")
+    report(f"{probe} probe alone, {' and '.join(others)} files removed")
 
     result = run_cli(tmp_path, "--probe", probe)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["load_ua_01"] == 10000
-    assert not [name for name in found if name.startswith(other + "_")]
-    if probe == "vpt":
-        assert sorted(name for name in found if not name.startswith(("vpt_", "load_ua_"))) == ["pm_min_deg", "pm_min_load_ua"]
-    else:
+    for other in others:
+        assert not [name for name in found if name.startswith(other + "_")]
+    summary = sorted(name for name in found if not re.search(r"_\d\d$", name))
+    if probe == "fb":
         assert "pm_min_deg" not in found and "fb_q_00" in found and "fb_ugf_10ma_mhz" in found
+        assert "fb_pm_min_deg" in summary and "g_pm_min_deg" not in summary
+    else:
+        assert summary == [PREFIX[probe] + "pm_min_deg", PREFIX[probe] + "pm_min_load_ua"]
 
-    # Both probes need both sets of files
+    # Reading every probe needs every set of files
     result = run_cli(tmp_path)
     assert result.returncode != 0
-    assert f"tian_{other}_00.dat: file is missing" in result.stderr
+    assert f"tian_{others[0]}_00.dat: file is missing" in result.stderr
 
 
 # Main loop figures at 10 mA
 def full_load_case(tmp_path, ratio, frequency=SWEEP):
-    write_case(tmp_path, [(ratio, ratio), (ratio, 2 * ratio)], loads=[0.0, 10e-3], frequency=frequency)
+    write_case(tmp_path, [(ratio, ratio, ratio), (ratio, 2 * ratio, ratio)], loads=[0.0, 10e-3], frequency=frequency)
     result = run_cli(tmp_path)
     assert result.returncode == 0, result.stderr
     return result, figures(result.stdout)
@@ -495,7 +506,7 @@ LOOPS = [
 
 @pytest.mark.parametrize("name, ratio, frequency, message", LOOPS, ids=[case[0] for case in LOOPS])
 def test_unmeasurable_loops_fail(tmp_path, name, ratio, frequency, message):
-    write_case(tmp_path, [(ratio, ratio)], frequency=frequency)
+    write_case(tmp_path, [(ratio, ratio, ratio)], frequency=frequency)
     with pytest.raises(loop.LoopError, match=re.escape(message)):
         loop.analyse(str(tmp_path))
 

@@ -172,13 +172,13 @@ def core_log(skip=None, vout=1.2):
 def test_core_ops_read_back():
     report("reading a complete operating point log")
     ops = model.read_core_ops(core_log())
-    assert ops[1e-3]["xcore.g"] == pytest.approx(0.9)
+    assert ops[1e-3]["g"] == pytest.approx(0.9)
 
 
 @pytest.mark.parametrize("text,match", [
     (core_log(skip=1e-3), "missing or incomplete"),
     (core_log(vout=0.05), "does not regulate"),
-    (core_log().replace("v(xcore.g) = 9.0000000000e-01", "v(xcore.g) = nan", 1), "NaN"),
+    (core_log().replace("v(g) = 9.0000000000e-01", "v(g) = nan", 1), "NaN"),
     (core_log().replace("v(xcore.x) = 9.0000000000e-01", "v(xcore.x) = 9.0e-0x", 1), "garbled"),
     ("", "missing or incomplete"),
 ])

@@ -7,7 +7,7 @@ import control
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-NODES = {"vpt": ("vpt", "vout"), "fb": ("fb", "inn")}
+NODES = {"vpt": ("vpt", "vout"), "fb": ("fb", "inn"), "g": ("g", "gp")}
 
 
 def pair(natural, q):
@@ -65,11 +65,11 @@ def write_loads(path, loads):
 
 
 def write_set(directory, frequency, loads, ratios, driver=1e4, receiver=1e5, reverse=0.0):
-    # Write one load's vpt and fb files for each (T_vpt, T_fb) in ratios
+    # Write one load's files for each (T_vpt, T_fb) or (T_vpt, T_fb, T_g) in ratios
     os.makedirs(directory, exist_ok=True)
     write_loads(os.path.join(directory, "tian_loads.dat"), loads)
-    for index, (vpt, fb) in enumerate(ratios):
-        for probe, ratio in (("vpt", vpt), ("fb", fb)):
+    for index, probes in enumerate(ratios):
+        for probe, ratio in zip(NODES, probes):
             response = ratio if isinstance(ratio, np.ndarray) else respond(ratio, frequency)
             columns = probe_columns(response, driver, receiver, reverse)
             plots = (f"ac{4 * index + 1}", f"ac{4 * index + 2}")
@@ -83,7 +83,7 @@ def good_case():
     ratios = []
     for natural, q in ((2.5, 1.2), (4.0, 0.8)):
         ratio = 1.0 / (s + 1e-3) * pair(natural, q) * (1 - s / 20) / (1 + s / 15)
-        ratios.append((ratio * 0.9, ratio))
+        ratios.append((ratio * 0.9, ratio, ratio * 1.3))
     return sweep(1e4, 1e9, 20), loads, ratios
 
 

@@ -17,7 +17,7 @@ This is the second cut. Every block is on transistors, the amplifier, the feedba
   ║          └───── load-tracking bias (tail, mirror, switch) ◄──┘       │
   FB ◄──────────── [DIV rppd 1:5, 20 uA] ◄───────────────────────────────┘
  EN ─► [BIAS beta multiplier, start-up, EN input] ─► NB, PB, SHDN to every block
- ═ marks the two loop-probe points (VPT to VOUT, FB to INN); schtill_ldo joins them
+ ═ marks two of the three loop-probe points (VPT to VOUT, FB to INN, and G to GP at the pass gate); schtill_ldo joins them
 ```
 
 The sense device is a 1:600 copy of the pass device with its gate on G. Its current follows the load and is mirrored into the stage-1 tail and both mirror branches, so the main loop's gain at 10 kHz rises with load, and into the switch that takes C_N1b off N1 above about 1 mA. Stage 2 runs on a fixed 20 uA, because a sense current in its sink would be positive feedback at G.
@@ -30,8 +30,8 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 | schtill_comp | VIN VOUT X N1 N1S IN_N IN_P IN_C G | Cm 4 pF, C_N1a 3 pF, C_N1b 5 pF, Cf 2 x 2 pF, Cc 10 pF, Csc 1 pF, all cap_cmim in 1 pF units | yes |
 | schtill_pass | VIN G VPT ISNS | PMOS pass device, W 1800 um, L 0.45 um, with the 3 um sense device inside the array | yes |
 | schtill_div | VOUT FB GND | six equal 10 kOhm rppd units, FB one unit below VOUT | no |
-| schtill_core | VIN GND EN VREF VOUT VPT FB INN | the six cells, with the loop-probe points as ports | |
-| schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT and FB to INN | |
+| schtill_core | VIN GND EN VREF VOUT VPT FB INN G GP | the six cells, with the loop-probe points as ports (G drives the pass gate, GP is the pass and sense gates and Cc) | |
+| schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT, FB to INN and G to GP | |
 
 | pin | range | notes |
 |---|---|---|
@@ -128,7 +128,7 @@ make plots            # the datasheet's curves from a sign-off run's folders and
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and startup void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-Two benches break the loop with a Tian probe, loop at VPT to VOUT (every loop, the specification's row) and loop_fb at FB to INN (the main loop with the local loops closed), and write the AC data of each load. They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of both benches. The psr, loop, loop_fb and dc benches find their operating point by a transient from the full supply (100 us for psr, 60 us for the others), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
+Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (every loop, the specification's row) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches and dc find their operating point by a transient from the full supply (100 us for psr, 60 us for the others), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
 
 The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench's probes fit it too. The model bench (`python3 -m schtill.model`) characterises each drawn block at the run's corner on the netlists that sign-off passes it, fits the model's parameters, compiles it with OpenVAF and prints the model's margin at 1 mA against the transistors' (pm_error_deg) and its rejection at 1 MHz (psr_1m_db). The design notes give its structure and where each parameter comes from.
 
