@@ -215,3 +215,84 @@ each checked against the first cut's loop data before it was taken.
        into the stage-1 tail, the mirror and the C_N1b switch.
      - netlist: xsink in schtill_ea is biased from NB alone (read in the
        netlist).
+
+Third round
+-----------
+
+R17 to R20 were found by scratch runs on copies of the drawn second cut, and
+R21 to R25 by a review of the plan for closing rows 3, 4 and 5, by hand
+calculation, each checked against the measured figures before it was taken.
+None of their fixes is built yet. The last column gives what covers each one
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - R17
+     - Row 4 at ss_hot, 1.5 V, 10 mA: the 40/8 um mirror leaves the VREF-side
+       pair device about 0.15 V of Vds, so its current follows VIN through X.
+     - high
+     - Stage-1 headroom, for example the mirror at 80/4 um, with the mismatch
+       rows run again.
+     - psr at every corner and supply. Not built; 26.4 dB at ss_hot, 1.5 V,
+       listed in signoff/pending.
+   * - R18
+     - A re-enable from about 0.8 V at ss_cold overshoots, because N1 rests
+       at VIN in shutdown and stage 2 is still off when G is pulled down.
+     - high
+     - A soft-started reference inside the error amplifier with an output
+       discharge in shutdown, or another way that holds every state.
+     - startup bench, re-enable after 1.5 us off at no load. Not built;
+       1.431 V at ss_cold, listed in signoff/pending.
+   * - R19
+     - Row 3 at ss_hot: only about 10 uA pulls G down on the rising edge and
+       5 to 11 uA lift it on the falling edge.
+     - high
+     - Large-signal help on each edge that leaves the small-signal loop alone.
+     - step at every corner. Not built; 184.3 mV (falling edge) at ss_hot,
+       listed in signoff/pending.
+   * - R20
+     - A shutdown with a soft-start capacitor failed its operating point at
+       ss_cold, 10 mA, and the first enable never started.
+     - medium
+     - Every added node keeps a defined level in shutdown.
+     - startup's EN-low operating point at every corner. No soft start is
+       built; every EN-low operating point converges.
+   * - R21
+     - A stage-2 sink that follows the load has a second stable state with G
+       at 0 V and VOUT at VIN.
+     - high
+     - Cap the tracking share, or act only on edges, and start a case from
+       that state.
+     - No tracking sink is built; xsink is biased from NB alone (read in the
+       netlist).
+   * - R22
+     - A pull-down at G with a standing bias is a linear Miller path that
+       pulls p2 toward 0.3 MHz.
+     - high
+     - A one-sided dip detector whose output is off at rest.
+     - Not built; row 3 stays listed.
+   * - R23
+     - A tracking sink lowers N1 and eats the headroom that R17 restores.
+     - medium
+     - Judge rows 3 and 4 on one combined copy.
+     - Not built; rows 3 and 4 stay listed.
+   * - R24
+     - A G-controlled sink's negative conductance at 1 mA is missing from the
+       model.
+     - medium
+     - Model any G-controlled sink.
+     - model bench, row 7. No such sink is built; 0.37 degrees at worst.
+   * - R25
+     - A soft-start capacitor emptied to GND loads the reference pin in
+       shutdown.
+     - medium
+     - Open the reference path in shutdown and state the discharge.
+     - No soft start is built, so the VREF pin has no DC path (read in the
+       netlist of schtill_ea).
