@@ -659,3 +659,91 @@ Records and sign-off time
   grail vrail ln(1 + exp(V / vrail)) beyond the rail with grail 1 mS and
   vrail 10 mV. It stays under 1e-13 A while a node is 0.2 V or more inside
   its rails, and the fitted working points at 1 mA are 0.5 V or more inside.
+
+Loop at the pass gate
+---------------------
+
+Zero load with every loop broken at G
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench broke VPT from VOUT. That leaves Cc (G to VOUT) and Cf (VOUT
+to the feedback stage) closed, so the loop through the pass device, Cc and
+the feedback stage stays whole inside the measured return ratio, and at
+light load that return ratio has a right-half-plane pole. The loop_fb bench
+sees only the main loop. Every loop of the regulator passes through the pass
+gate, so the loop_g bench now breaks G between stage 2 and the feedback stage
+on one side and the pass and sense gates and Cc on the other. Its return
+ratio has no phase rise at low frequency at any load.
+
+On the extracted cells with the 20 uA divider, loop_g gave 29.70 degrees at
+zero load at ss_hot (crossing 0.45 MHz), 42.63 at tt and 43.46 at ss_cold,
+and 44.5 degrees at 10 uA at ss_hot (``signoff sim`` of loop_g at every
+corner). Ten fixed-seed mismatch samples at ss_hot, zero load, gave 24.5 to
+33.0 degrees (scratch runs of the loop_g deck at one load).
+
+At ss_hot and zero load the return ratio at G falls at about 40 dB a decade
+from 3 kHz to 300 kHz with its phase between -168 and -152 degrees, and the
+phase comes back only above about 0.6 MHz. Above the output pole, Cc loads G
+with a Miller conductance of about Cc gm / C_L, where gm is the pass
+device's. With the gate capacitance this puts a pole near the crossing. The
+pass device's gm at zero load is set by the divider current alone, so that
+pole follows it.
+
+Scratch runs of the loop_g deck at ss_hot and zero load, with the extracted
+cells and only the named cell changed (schtill_comp from its schematic where
+a capacitor changed):
+
+===============================  ===========
+change                           margin (deg)
+===============================  ===========
+none                             29.6
+Cc 15 pF / 5 pF                  24.8 / 42.7
+Cf 1.5 pF / 3 pF                 18.7 / 51.0
+Cm 2 pF                          27.9
+C_N1b 10 pF                      45.3
+divider 30 / 40 / 50 uA          43.3 / 52.3 / 58.6
+divider 40 uA and C_N1b 8 pF     62.7
+divider 30 uA and C_N1b 10 pF    59.0
+===============================  ===========
+
+Cf at 3 pF with the 40 uA divider cut the margin at 127 uA at ff_cold from
+71.1 to 53.2 degrees. A larger C_N1b slows N1 at the enable edge, and with
+C_N1b at 8 and 10 pF the first enable at ss_cold, no load, peaked at 1.42
+and 1.50 V, so C_N1b stays at 5 pF. Over the ten mismatch samples the 40 uA
+divider gave 45.7 to 58.0 degrees and the 50 uA divider 51.4 to 65.2.
+
+The divider is now six 4 kOhm units, 50 uA at 1.2 V. It costs 30 uA of
+quiescent current (91.1 uA at tt). In ``signoff run signoff/schtill.toml
+--only spec`` on the extracted cells the least margin at G is 49.53 degrees
+at ss_cold, now at 10 mA, and zero load reads 58.6 degrees at ss_hot. The
+other rows moved as follows (before: the release run at 733ded6):
+
+==================================  ===================  ==================
+figure                              before               after
+==================================  ===================  ==================
+step deviation, ss_hot, rise/fall   216 / 200 mV         160.5 / 184.3 mV
+psr at 10 kHz, 1.5 V, ss_hot/tt     26.4 / 35.6 dB       26.4 / 35.5 dB
+re-enable peak, ss_cold, no load    1.499 V (from 0.73)  1.300 V (from 0.32)
+VPT margin, worst                   47.26 deg            47.54 deg
+FB margin, worst                    46.71 deg            46.88 deg
+light-load step settling, worst     2.96 us              1.41 us
+model pm_error_deg, worst           0.35 deg             0.37 deg
+==================================  ===================  ==================
+
+The divider empties the output faster while EN is low, so the startup
+bench's re-enable after 5 us now starts from about 0.32 V at no load. The
+bench keeps the case that it was written for by a second re-enable after
+1.5 us, which leaves about 0.8 V. That case peaks at 1.431 V at ss_cold,
+1.307 V at ss_hot and 1.281 V at ff_hot, so the re-enable from 0.8 V still
+misses row 5's peak at ss_cold.
+
+The capacitor fault C_N1a at a third no longer moves the VPT margin below
+45 degrees (66.4 degrees at ss_hot, zero load, scratch run). On a patched
+copy loop_g reads 44.79 degrees at ss_cold, 10 mA, 47.20 at ss_hot, 59.24
+at tt and 66.93 at ff_cold (ff_hot did not finish), so it is caught by 0.2
+degrees only and is now planted at release. CI plants each half of Cf at half its size instead. The
+VPT probe cannot see that slip (80.6 degrees at ss_hot, zero load, scratch
+run), while loop_g on a patched copy reads 28.82 degrees at ss_cold, 31.45
+at tt, 30.60 at ss_hot and 40.72 at ff_cold (``signoff run --only faults``,
+which timed out at ff_hot and in its clean run; each fault run has 60
+minutes with two workers).

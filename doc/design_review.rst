@@ -296,3 +296,9 @@ now.
      - Open the reference path in shutdown and state the discharge.
      - No soft start is built, so the VREF pin has no DC path (read in the
        netlist of schtill_ea).
+   * - G1
+     - Broken at G, zero load at ss_hot read 29.7 degrees: the pass-gate
+       pole from Cc's Miller conductance followed the divider's 20 uA.
+     - high
+     - Divider at 50 uA.
+     - loop_g, row gate_phase_margin: 49.53 degrees worst.

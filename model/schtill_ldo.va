@@ -22,7 +22,7 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
     parameter real vinp0 = 1.3;
 
     // divider
-    parameter real rdiv = 60e3 from (0:inf);
+    parameter real rdiv = 24e3 from (0:inf);
     parameter real kdiv = 0.8333 from (0:1);
 
     // stage 1 with its mirror node X

@@ -737,7 +737,7 @@ def compile_model(directory):
 
 def probe_margin(directory):
     try:
-        results = loop.analyse(directory, 1)
+        results = loop.analyse(directory, 1, ("vpt", "fb"))
     except loop.LoopError as error:
         raise ModelError(str(error)) from None
     return results[0]

@@ -15,7 +15,7 @@ This is the second cut. Every block is on transistors, the amplifier, the feedba
   ║      N1 clamp       ├─ C_N1a to VIN     └─[CCFB + clamp]◄── Cf, Csc │
   ║          ▲          └─[switch]─N1S─ C_N1b to VIN (below about 1 mA) │
   ║          └───── load-tracking bias (tail, mirror, switch) ◄──┘       │
-  FB ◄──────────── [DIV rppd 1:5, 20 uA] ◄───────────────────────────────┘
+  FB ◄──────────── [DIV rppd 1:5, 50 uA] ◄───────────────────────────────┘
  EN ─► [BIAS beta multiplier, start-up, EN input] ─► NB, PB, SHDN to every block
  ═ marks two of the three loop-probe points (VPT to VOUT, FB to INN, and G to GP at the pass gate); schtill_ldo joins them
 ```
@@ -29,7 +29,7 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 | schtill_ccfb | VIN GND IN_N IN_P IN_C G NB PB | two feedback half-cells with Rf 100 kOhm, push-pull into G, and the slope clamp | yes |
 | schtill_comp | VIN VOUT X N1 N1S IN_N IN_P IN_C G | Cm 4 pF, C_N1a 3 pF, C_N1b 5 pF, Cf 2 x 2 pF, Cc 10 pF, Csc 1 pF, all cap_cmim in 1 pF units | yes |
 | schtill_pass | VIN G VPT ISNS | PMOS pass device, W 1800 um, L 0.45 um, with the 3 um sense device inside the array | yes |
-| schtill_div | VOUT FB GND | six equal 10 kOhm rppd units, FB one unit below VOUT | no |
+| schtill_div | VOUT FB GND | six equal 4 kOhm rppd units, FB one unit below VOUT, 50 uA | no |
 | schtill_core | VIN GND EN VREF VOUT VPT FB INN G GP | the six cells, with the loop-probe points as ports (G drives the pass gate, GP is the pass and sense gates and Cc) | |
 | schtill_ldo | VIN GND EN VREF VOUT | the product: schtill_core with VPT tied to VOUT, FB to INN and G to GP | |
 
