@@ -27,10 +27,13 @@ vtian_g g gp dc 0 ac {acv_g}
 itian_g 0 gp dc 0 ac {aci_g}
 
 .control
-* Find every operating point by a 60 us transient from the full supply, which
+* Find every operating point by a 30 us transient from the full supply, which
 * passes the enable logic and the start-up as in use; Newton, gmin and source
-* stepping can each end in a state where the regulator is still off. A reset
-* restores ngspice's own settings, so optran follows each one.
+* stepping can each end in a state where the regulator is still off. The
+* start-up ends within 15 us at every corner, and 30 us gives the margins of
+* 60 us within 0.1 deg in about half the time. Steps of 100 ns were faster but
+* lost two of about ninety loads to a timestep too small.
+* A reset restores ngspice's own settings, so optran follows each one.
 set wr_singlescale
 set wr_vecnames
 
@@ -53,12 +56,12 @@ foreach load 0 1e-05 1.438e-05 2.069e-05 2.976e-05 4.281e-05 6.158e-05 8.859e-05
   alterparam acv_vpt = 1
   alterparam aci_vpt = 0
   reset
-  optran 0 0 0 10n 60u 0
+  optran 0 0 0 10n 30u 0
   ac dec 40 10 3g
   alterparam acv_vpt = 0
   alterparam aci_vpt = 1
   reset
-  optran 0 0 0 10n 60u 0
+  optran 0 0 0 10n 30u 0
   ac dec 40 10 3g
   wrdata tian_vpt_{$tag}.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)
   destroy all

@@ -1,4 +1,4 @@
-schtill startup: EN edges, a re-enable and supply ramps with EN tied to VIN
+schtill startup: EN edges and two re-enables at full supply
 
 .param vdd=1.8 ven=1.2 vref=1.0 rload=1e9
 
@@ -18,27 +18,14 @@ xldo vin 0 en vref vout schtill_ldo
 rl vout 0 {rload}
 xcload vout 0 cap_cmim w=258.2u l=258.2u
 
-* supply ramps of 10 us and 200 us, EN tied to VIN through 1 kOhm
-vin_fast vin_fast 0 pwl(0 0 10u {vdd})
-ren_fast vin_fast en_fast 1k
-xldo_fast vin_fast 0 en_fast vref vout_fast schtill_ldo
-rl_fast vout_fast 0 {rload}
-xcload_fast vout_fast 0 cap_cmim w=258.2u l=258.2u
-
-vin_slow vin_slow 0 pwl(0 0 200u {vdd})
-ren_slow vin_slow en_slow 1k
-xldo_slow vin_slow 0 en_slow vref vout_slow schtill_ldo
-rl_slow vout_slow 0 {rload}
-xcload_slow vout_slow 0 cap_cmim w=258.2u l=258.2u
-
 .control
-save v(vout) v(vout_fast) v(vout_slow) v(en) v(vin_fast) v(vin_slow)
-tran 5n 220u 0 10n
+save v(vout) v(en)
+tran 5n 72u 0 10n
 
-* write the three outputs, EN and both ramps for the datasheet's curves
+* write EN and the output for the datasheet's curve
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.dat v(en) v(vout) v(vin_fast) v(vout_fast) v(vin_slow) v(vout_slow)
+wrdata startup_wave.dat v(en) v(vout)
 
 * check the output while EN is held at 0.3 V
 meas tran vout_hold max v(vout) from=0 to=5u
@@ -57,34 +44,21 @@ if (vout_short_end lt 1.164) or (vout_short_end gt 1.236)
   echo "Error: VOUT is outside 1.164 to 1.236 V at the end of an enable"
 end
 
-* check that both ramps end in regulation
-meas tran end_fast avg v(vout_fast) from=218u to=220u
-meas tran end_slow avg v(vout_slow) from=218u to=220u
-if (end_fast lt 1.164) or (end_fast gt 1.236) or (end_slow lt 1.164) or (end_slow gt 1.236)
-  echo "Error: VOUT is outside 1.164 to 1.236 V at the end of a supply ramp"
-end
-
 * time the last exit from a 2% band after the first edge
 let outside = (abs(v(vout) - vout_final) gt 0.02*vout_final) and (time ge 5u) and (time lt 25u)
 let last_exit = vecmax(outside*time)
 let t_settle_us = (last_exit - 5u)*(last_exit gt 5u)*1e6
 print t_settle_us
 
-* report the peak of every enable and both ramps
+* report the peak of every enable
 meas tran vout_first max v(vout) from=5u to=25u
 meas tran vout_again max v(vout) from=30u to=50u
 meas tran vout_short max v(vout) from=51.5u to=71.5u
-meas tran peak_fast max v(vout_fast) from=0 to=220u
-meas tran peak_slow max v(vout_slow) from=0 to=220u
 let vout_peak_v = vout_first
 print vout_peak_v
 let vout_peak_v = vout_again
 print vout_peak_v
 let vout_peak_v = vout_short
-print vout_peak_v
-let vout_peak_v = peak_fast
-print vout_peak_v
-let vout_peak_v = peak_slow
 print vout_peak_v
 .endc
 

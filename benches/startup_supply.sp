@@ -35,6 +35,11 @@ xcload_late vout_late 0 cap_cmim w=258.2u l=258.2u
 save v(vout_step) v(vout_fast) v(vout_late) v(vin_step) v(vin_fast)
 tran 5n 70u 0 10n
 
+* write the 10 us ramp and its output for the datasheet's curve
+set wr_singlescale
+set wr_vecnames
+wrdata startup_supply_wave.dat v(vin_fast) v(vout_fast)
+
 * check that every start ends in regulation
 meas tran end_step avg v(vout_step) from=68u to=70u
 meas tran end_fast avg v(vout_fast) from=68u to=70u

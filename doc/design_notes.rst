@@ -387,12 +387,15 @@ Start-up and shutdown
 ---------------------
 
 The regulator is started from three states: an EN edge with VOUT at 0 V, a
-re-enable 5 us after EN falls (about 0.8 V left on VOUT at no load), and a
-supply ramp with EN tied to VIN through 1 kOhm. The startup bench runs all
-of them in one transient at no load and at 10 mA, with supply ramps of 10 us
-and 200 us, and reports every peak under ``vout_peak_v``. Each enable must be
-back in the 1.164 to 1.236 V band 20 us after its edge and each ramp at the
-end of the run, or the run is void.
+re-enable shortly after EN falls (with 50 uA in the divider, about 0.32 V is
+left on VOUT after 5 us at no load and about 0.8 V after 1.5 us), and a
+supply ramp with EN tied to VIN through 1 kOhm. The startup bench runs the EN
+edges and both re-enables at full supply. The startup_supply bench runs 1 us
+and 10 us ramps with EN tied to VIN and an EN edge 15 us after a 5 us ramp,
+and times each start. The startup_ramp bench runs a 200 us ramp. Each bench
+runs at no load and at 10 mA and reports every peak under ``vout_peak_v``.
+Each enable must be back in the 1.164 to 1.236 V band 20 us after its edge
+and each ramp at the end of its run, or the run is void.
 
 Undervoltage hold
 ~~~~~~~~~~~~~~~~~
@@ -659,6 +662,20 @@ Records and sign-off time
   grail vrail ln(1 + exp(V / vrail)) beyond the rail with grail 1 mS and
   vrail 10 mV. It stays under 1e-13 A while a node is 0.2 V or more inside
   its rails, and the fitted working points at 1 mA are 0.5 V or more inside.
+- CI at ad036b8 did not finish within its two hours: the spec check alone
+  took 6005 s. Each loop bench found 42 operating points a corner, each by a
+  60 us transient in 10 ns steps, about 22 minutes a corner with three loop
+  benches, and the startup bench ran three regulators over 220 us in 10 ns
+  steps. The transient now stops at 30 us in the loop benches and the model
+  bench. Scratch runs of the loop_g deck at zero load, 1.13 mA and 10 mA at
+  the five corners gave the margins of 60 us within 0.06 degrees. Steps of
+  100 ns were three to five times faster but lost two loads of one loop_g
+  run to a timestep too small, so the steps stay at 10 ns. The startup bench
+  now holds one regulator over 72 us (EN edges and re-enables, about 2
+  minutes a run), the 10 us ramp is timed in startup_supply, and the 200 us
+  ramp runs alone in startup_ramp (about 4 minutes a run). The Cf fault
+  reruns loop_g at five corners on two cores after the clean run, so it is
+  planted at release.
 
 Loop at the pass gate
 ---------------------
@@ -741,8 +758,8 @@ The capacitor fault C_N1a at a third no longer moves the VPT margin below
 45 degrees (66.4 degrees at ss_hot, zero load, scratch run). On a patched
 copy loop_g reads 44.79 degrees at ss_cold, 10 mA, 47.20 at ss_hot, 59.24
 at tt and 66.93 at ff_cold (ff_hot did not finish), so it is caught by 0.2
-degrees only and is now planted at release. CI plants each half of Cf at half its size instead. The
-VPT probe cannot see that slip (80.6 degrees at ss_hot, zero load, scratch
+degrees only and is now planted at release, as is each half of Cf at half
+its size (see Records and sign-off time). The VPT probe cannot see that slip (80.6 degrees at ss_hot, zero load, scratch
 run), while loop_g on a patched copy reads 28.82 degrees at ss_cold, 31.45
 at tt, 30.60 at ss_hot and 40.72 at ff_cold (``signoff run --only faults``,
 which timed out at ff_hot and in its clean run; each fault run has 60

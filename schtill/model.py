@@ -191,7 +191,7 @@ def core_op_deck(run):
              ".control"]
     # A transient from the full supply finds each operating point, as in the loop bench
     for load in LOADS:
-        lines += [f"alterparam iload = {load:.6g}", "reset", "optran 0 0 0 10n 60u 0", "op",
+        lines += [f"alterparam iload = {load:.6g}", "reset", "optran 0 0 0 10n 30u 0", "op",
                   f"echo \"load {load:.6g}\"", "print " + " ".join(f"v({node})" for node in CORE_NODES),
                   "destroy all"]
     lines += [".endc", ".end", ""]
@@ -238,13 +238,13 @@ def tian_deck(run, instance, load, extra="", title="Tian probes at 1 mA"):
         "vtian_fb fb inn dc 0 ac {acv_fb}", "itian_fb 0 inn dc 0 ac {aci_fb}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"echo \"00 {load:.6g}\" > tian_loads.dat",
-        "alterparam acv_vpt = 1", "reset", "optran 0 0 0 10n 60u 0", "op", "let vout_dc = v(vout)", "print vout_dc",
+        "alterparam acv_vpt = 1", "reset", "optran 0 0 0 10n 30u 0", "op", "let vout_dc = v(vout)", "print vout_dc",
         "ac dec 40 10 3g",
-        "alterparam acv_vpt = 0", "alterparam aci_vpt = 1", "reset", "optran 0 0 0 10n 60u 0", "ac dec 40 10 3g",
+        "alterparam acv_vpt = 0", "alterparam aci_vpt = 1", "reset", "optran 0 0 0 10n 30u 0", "ac dec 40 10 3g",
         "wrdata tian_vpt_00.dat ac1.v(vpt) ac1.v(vout) ac1.i(vtian_vpt) ac2.v(vpt) ac2.v(vout) ac2.i(vtian_vpt)",
         "destroy all", "alterparam aci_vpt = 0",
-        "alterparam acv_fb = 1", "reset", "optran 0 0 0 10n 60u 0", "ac dec 40 10 3g",
-        "alterparam acv_fb = 0", "alterparam aci_fb = 1", "reset", "optran 0 0 0 10n 60u 0", "ac dec 40 10 3g",
+        "alterparam acv_fb = 1", "reset", "optran 0 0 0 10n 30u 0", "ac dec 40 10 3g",
+        "alterparam acv_fb = 0", "alterparam aci_fb = 1", "reset", "optran 0 0 0 10n 30u 0", "ac dec 40 10 3g",
         "wrdata tian_fb_00.dat ac1.v(fb) ac1.v(inn) ac1.i(vtian_fb) ac2.v(fb) ac2.v(inn) ac2.i(vtian_fb)",
         ".endc", ".end", ""])
 

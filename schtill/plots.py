@@ -460,16 +460,18 @@ def plot_load_step(runs, corners, out):
     save(figure, os.path.join(out, "load_step.png"), source)
 
 
-STARTUP_NAMES = ["v(en)", "v(vout)", "v(vin_fast)", "v(vout_fast)", "v(vin_slow)", "v(vout_slow)"]
+# Each panel: title, bench, wave file, its columns, input column and label, output column, end time
 STARTUP_PANELS = (
-    ("EN edges at 5, 25 and 30 us", "v(en)", "EN", "v(vout)", 50e-6),
-    ("10 us VIN ramp, EN tied to VIN", "v(vin_fast)", "VIN", "v(vout_fast)", 40e-6),
-    ("200 us VIN ramp, EN tied to VIN", "v(vin_slow)", "VIN", "v(vout_slow)", 220e-6),
+    ("EN edges at 5, 30 and 51.6 us", "startup", "startup_wave.dat", ["v(en)", "v(vout)"], "v(en)", "EN", "v(vout)", 72e-6),
+    ("10 us VIN ramp, EN tied to VIN", "startup_supply", "startup_supply_wave.dat", ["v(vin_fast)", "v(vout_fast)"],
+     "v(vin_fast)", "VIN", "v(vout_fast)", 40e-6),
+    ("200 us VIN ramp, EN tied to VIN", "startup_ramp", "startup_ramp_wave.dat", ["v(vin_slow)", "v(vout_slow)"],
+     "v(vin_slow)", "VIN", "v(vout_slow)", 220e-6),
 )
 
 
-def plot_startup(runs, corners, out, corner="tt"):
-    points = runs.points("startup", corner, "rload")
+def startup_loads(runs, bench, corner):
+    points = runs.points(bench, corner, "rload")
     loads = {}
     for ohms, folder in points.items():
         if ohms >= NO_LOAD_OHM:
@@ -478,25 +480,31 @@ def plot_startup(runs, corners, out, corner="tt"):
             loads.setdefault("10 mA", folder)
     if missing := [name for name in ("no load", "10 mA") if name not in loads]:
         raise PlotError(
-            f"{runs.bench_root('startup')}: no {corner} run at {' or '.join(missing)} "
+            f"{runs.bench_root(bench)}: no {corner} run at {' or '.join(missing)} "
             f"(rload of at least {NO_LOAD_OHM:g} Ohm and {FULL_LOAD_OHM:g} Ohm)"
         )
+    return loads
 
+
+def plot_startup(runs, corners, out, corner="tt"):
+    # One wave per panel and load, each from its own bench
     waves, views = {}, {}
-    for name, folder in loads.items():
-        # Check that the run printed its figures before its waveform is trusted
-        Figures(folder).all("vout_peak_v")
-        path = os.path.join(folder, "startup_wave.dat")
-        say(f"reading {path}")
-        waves[name] = read_wave(path, STARTUP_NAMES)
-        views[name] = read_view(folder)
-        require_span(waves[name], 0.0, max(panel[4] for panel in STARTUP_PANELS), path)
+    for title, bench, file_name, names, _, _, _, stop in STARTUP_PANELS:
+        for name, folder in startup_loads(runs, bench, corner).items():
+            # Check that the run printed its figures before its waveform is trusted
+            Figures(folder).all("vout_peak_v")
+            path = os.path.join(folder, file_name)
+            say(f"reading {path}")
+            waves[title, name] = read_wave(path, names)
+            views[f"{bench}, {name}"] = read_view(folder)
+            require_span(waves[title, name], 0.0, stop, path)
     view = one_view(views)
 
     figure, axes = new_figure(1, 3, sharey=True)
     styles = {"no load": "-", "10 mA": "--"}
-    for panel, (title, source_name, source_label, output, stop) in zip(axes, STARTUP_PANELS):
-        for name, wave in waves.items():
+    for panel, (title, _, _, _, source_name, source_label, output, stop) in zip(axes, STARTUP_PANELS):
+        for name in ("no load", "10 mA"):
+            wave = waves[title, name]
             keep = wave["time"] <= stop
             time_us = wave["time"][keep] * 1e6
             if name == "no load":
@@ -511,7 +519,7 @@ def plot_startup(runs, corners, out, corner="tt"):
     axes[2].legend(fontsize=7, loc="upper left")
     axes[0].set_ylabel("voltage (V)")
     figure.suptitle(f"Start-up at {corner} ({corners[corner]}), no load and 10 mA, 100 pF\n{view}", fontsize=10)
-    source = runs.source("startup")
+    source = "; ".join(sorted({runs.source(panel[1]) for panel in STARTUP_PANELS}))
     footer(figure, source)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, os.path.join(out, "startup.png"), source)
