@@ -414,15 +414,19 @@ from 0.9 to 1.4 V, because VOUT reached 1.2 V while VIN was still rising.
 The slow ramp stayed at or below 1.27 V for every release point.
 
 schtill_bias therefore holds ``enb`` high (as xp16 does during the core's
-own start) until a filtered copy of VIN passes a trip point. The filter is
-2 MOhm of rhigh and 4 pF of cap_cmim, about 8 us, so a 10 us ramp is over
-before the hold lets go and the start looks like an EN edge at full supply.
-A 200 us ramp lags by at most about 0.1 V and is followed. The trip is two
+own start) while the supply is low or still rising fast. The trip is two
 stacked NMOS gate drops against about 30 nA from the core, with 15 nA more
 while held for hysteresis. It follows the threshold voltage, so it is
-highest where the loop needs the most headroom. While asleep the stack is
-cut off from ``uv`` and ``uv`` is held high, so the hold is already on when
-the core wakes and draws no current with EN low.
+highest where the loop needs the most headroom. Its input is VIN through
+2 MOhm of rhigh and 0.5 pF of cap_cmim, about 1 us (2 us at ss_cold), which
+only filters dips. A rise detector (1 pF from VIN into an NMOS mirror against
+about 30 nA from the core) opens the trip stack while VIN rises faster than
+about 30 mV/us, so a 1 us or 10 us ramp is let go as it ends and starts like
+an EN edge at full supply, and a 200 us ramp (at most 12.5 mV/us) is
+followed. Once VIN is good a switch bypasses the detector, so a supply step in
+use never holds the regulator. While asleep the stack is cut off from ``uv``
+and ``uv`` is held high, so the hold is already on when the core wakes, and
+the detector rests with ``sr`` at GND. Neither draws current with EN low.
 
 The trip points below come from scratch runs of schtill_bias alone on the
 schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms.
@@ -430,17 +434,12 @@ schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms.
 ========  ==============  ===============
 corner    rising VIN (V)  falling VIN (V)
 ========  ==============  ===============
-tt        1.152           1.110
-ss_cold   1.410           1.369
-ss_hot    1.112           1.064
-ff_cold   1.187           1.147
-ff_hot    0.885           0.823
+tt        1.174           1.125
+ss_cold   1.424           1.382
+ss_hot    1.143           1.084
+ff_cold   1.197           1.160
+ff_hot    0.918           0.850
 ========  ==============  ===============
-
-Note that the rising trip at ss_cold is 90 mV below the corner's 1.5 V
-supply, so the filtered supply takes long to reach it. At ss_cold, no load,
-the 10 us ramp is released 32 us after it ends and the output enters the
-band 14 us later. No row times a supply-ramp start.
 
 Levels in shutdown
 ~~~~~~~~~~~~~~~~~~
@@ -764,3 +763,94 @@ run), while loop_g on a patched copy reads 28.82 degrees at ss_cold, 31.45
 at tt, 30.60 at ss_hot and 40.72 at ff_cold (``signoff run --only faults``,
 which timed out at ff_hot and in its clean run; each fault run has 60
 minutes with two workers).
+
+Start-up after a supply ramp
+----------------------------
+
+Start at ss_cold when EN follows the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench held VIN at its full value from time zero, so its
+operating point began with the undervoltage filter charged and its EN edges
+never met the hold, and its supply ramps were judged for their peak only.
+Row 5 times every start from its enable, and with EN tied to VIN the enable
+is the supply's arrival. The startup_supply bench now times a 1 us and a
+10 us ramp with EN tied to VIN from VIN reaching 1.5 V, and an EN edge 15 us
+after a 5 us ramp from the edge.
+
+With the hold's 8 us filter (2 MOhm and 4 pF) the rising trip at ss_cold,
+1.41 V, lay 0.09 V under the 1.5 V supply, so the filtered supply reached it
+some 30 us after the supply arrived. On the extracted cells
+(``signoff sim signoff/schtill.toml startup_supply`` at ad036b8) the starts
+took 45.72 us (1 us ramp), 41.48 us (10 us ramp) and 28.79 us (EN edge) at
+ss_cold with no load, 41.59, 37.35 and 24.66 us at 10 mA, and 20.02 us for
+the 1 us ramp at ss_hot, no load. The other corners met the row.
+
+The filter was there only so that a 10 us ramp ends before the hold lets go.
+A rise detector now does that job, so the filter can be short. Scratch runs
+of one regulator on the extracted cells, no load, ss_cold:
+
+===================================  ==========  ==========
+hold                                 1 us ramp   EN edge
+===================================  ==========  ==========
+4 pF filter (before)                 45.7 us     28.8 us
+1 pF filter and rise detector        18.3 us     9.3 us
+0.5 pF filter and rise detector      13.0 us     9.3 us
+===================================  ==========  ==========
+
+The 1 pF filter met the row by 1.7 us only, so the filter is 0.5 pF. The
+trips now lie 10 to 33 mV above those of the 8 us hold (table above).
+Ramps of 30, 60 and 100 us, which the detector sees near its 30 mV/us
+threshold, peaked at or below 1.2264 V at tt, ss_cold, ff_cold and ff_hot,
+no load, and ended in regulation (scratch runs with the 0.3/5 um source
+below).
+
+On the extracted cells (``signoff sim`` of startup_supply at every corner,
+times in us for the 1 us ramp, the 10 us ramp and the EN edge, then the
+highest peak of the three):
+
+=========  =====  =====  =====  =====  ========
+corner     load   1 us   10 us  EN     peak (V)
+=========  =====  =====  =====  =====  ========
+tt         none   7.33   9.90   7.74   1.2039
+tt         10 mA  5.94   7.14   4.51   1.2501
+ss_cold    none   12.99  9.40   9.32   1.2002
+ss_cold    10 mA  9.79   6.14   5.21   1.2693
+ss_hot     none   7.25   8.09   7.34   1.2026
+ss_hot     10 mA  6.56   6.14   4.80   1.2627
+ff_cold    none   7.30   12.29  8.14   1.2043
+ff_cold    10 mA  5.46   8.88   4.27   1.2298
+ff_hot     none   5.57   10.05  5.51   1.2077
+ff_hot     10 mA  5.11   8.43   3.60   1.2383
+=========  =====  =====  =====  =====  ========
+
+At ff the 10 us ramp passes 1.5 V at 6 us and is let go only as it ends, so
+its start counts 4 us of the ramp. The 200 us ramp peaks at 1.2553 V at
+worst (ss_cold, 10 mA, startup_ramp at every corner).
+
+The detector's current source hangs on the bias core's node pbc, which then
+wakes a little slower on a re-enable. Scratch runs of the startup deck at
+ss_cold, no load, gave these peaks for the re-enable from 0.8 V:
+
+========================================  ==========
+hold                                      peak (V)
+========================================  ==========
+4 pF filter (before)                      1.43120
+0.5 pF filter alone, no detector          1.43116
+detector, source 0.6/10 um on pbc         1.43183
+detector, source 0.6/10 um on PB          1.43120
+detector, source 0.3/5 um on pbc          1.43136
+========================================  ==========
+
+On PB the source is off until the regulator is enabled, because PB is held
+at VIN in sleep, so no supply ramp was ever let go (47 us at tt, 1 us ramp,
+and the output stayed below 0.4 V). The 0.3/5 um source has the same W/L and
+a quarter of the gate area and is kept. Its peak is 0.16 mV above the one
+before, about the transient's relative tolerance (1e-4 of 1.43 V). With it,
+on the extracted cells (``signoff sim`` of startup at every corner), the
+EN-edge starts take 9.33 us at worst, the re-enable from 0.8 V peaks at
+1.4314 V at ss_cold, 1.3067 V at ss_hot, 1.2808 V at ff_hot and 1.2778 V at
+tt, and the re-enable after 5 us at 1.3000 V at ss_cold, each no higher than
+before but for the 0.16 mV at ss_cold. The bias start (0.711 uA at ss_cold,
+0 us) and the quiescent current (91.1 uA at tt) did not move.
+

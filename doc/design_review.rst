@@ -302,3 +302,9 @@ now.
      - high
      - Divider at 50 uA.
      - loop_g, row gate_phase_margin: 49.53 degrees worst.
+   * - S1
+     - With EN tied to VIN, ss_cold started 45.7 us after the supply: an 8 us
+       filter approached a trip 0.09 V under the 1.5 V rail.
+     - high
+     - 1 us filter; a rise detector holds fast ramps.
+     - startup_supply, row supply_startup_time: 12.99 us worst.
