@@ -41,21 +41,22 @@ reference         1.0 V through 10 kOhm
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/schtill.toml --release`` at
-commit 733ded6 (run "release" below), whose figures equal those of the CI run
-at 96274f9, on five corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C),
-ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The
-amplifier, feedback stage, compensation capacitors and pass device are taken
-from their extracted layouts (capacitance only), the bias block and divider
-from their schematics (view "extracted" below). Typical is the tt value,
-minimum and maximum are over the five corners. The release run lost the FB
-probe at ss_hot, which comes from ``signoff sim signoff/schtill.toml loop_fb``
-at d7ca504 (run "loop_fb sim"). The model's figures come from the model bench
-of the release run.
+The figures come from the CI run of commit e587c3a on a clean clone
+(``.ci/run``, which runs ``signoff run signoff/schtill.toml``), on five
+corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C),
+ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The amplifier, feedback
+stage, compensation capacitors and pass device are taken from their
+extracted layouts (capacitance only), the bias block and divider from their
+schematics (view "extracted" below). Typical is the tt value, minimum and
+maximum are over the five corners. The model's figures come from the model
+bench of the same run. Row 2 of the specification is the phase margin with
+every loop broken at the pass gate G. The VPT probe leaves Cc and Cf closed,
+and at light load the VPT return ratio has a right-half-plane pole, so its
+margin there is not a phase margin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 24 8 8 8 12 8 10
+   :widths: 22 24 8 8 8 12 10
 
    * - figure
      - condition
@@ -64,7 +65,6 @@ of the release run.
      - max
      - limit
      - view
-     - run
    * - output voltage
      - 1 mA, after enable
      - 1.198 V
@@ -72,7 +72,6 @@ of the release run.
      - 1.199 V
      - 1.164 to 1.236 V
      - extracted
-     - release
    * - output voltage over load and line
      - 0 to 10 mA, VIN 1.5 and 2.5 V
      - 1.194 V
@@ -80,63 +79,62 @@ of the release run.
      - 1.199 V
      - 1.164 to 1.236 V
      - extracted
-     - release
    * - output voltage with mismatch
      - as above, 20 fixed-seed samples at each corner
-     - 1.184 V
+     - 1.182 V
      -
-     - 1.212 V
+     - 1.209 V
      - 1.164 to 1.236 V
      - extracted
-     - release
-   * - phase margin, every loop (VPT probe)
+   * - phase margin with every loop broken at G
      - zero load and 20 loads to 10 mA
-     - 47.3 deg
-     - 59.5 deg
+     - 49.5 deg
+     - 64.3 deg
      -
      - at least 45 deg
      - extracted
-     - release
+   * - margin at the VPT probe (pass device's drain, Cc and Cf closed)
+     - zero load and 20 loads to 10 mA
+     - 47.6 deg
+     - 59.9 deg
+     -
+     - at least 45 deg
+     - extracted
    * - phase margin, main loop (FB probe)
      - zero load and 20 loads to 10 mA
-     - 46.7 deg
-     - 48.8 deg
+     - 46.9 deg
+     - 48.9 deg
      -
      - at least 45 deg
      - extracted
-     - release and loop_fb sim
    * - load-step deviation
      - 0 to 10 mA and back, 1 us edges
      -
-     - 153 mV
-     - 216 mV
+     - 140 mV
+     - 184 mV
      - at most 180 mV
      - extracted
-     - release
    * - load-step settling to 1%
      - as above
      -
-     - 4.70 us
-     - 6.21 us
+     - 1.67 us
+     - 1.78 us
      - at most 10 us
      - extracted
-     - release
    * - light-load step settling to 1%
      - 0 to 100 uA and back, 100 ns edges
      -
-     - 1.49 us
-     - 2.96 us
+     - 0.41 us
+     - 1.41 us
      - at most 10 us
      - extracted
-     - release
    * - supply rejection at 10 kHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
      - 26.4 dB
-     - 35.6 dB at 1.5 V, 42.5 dB at 2.0 V
+     - 35.5 dB at 1.5 V, 42.6 dB at 2.0 V
      -
      - at least 36 dB
      - extracted
-     - release
    * - supply rejection at 1 MHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
      - 0.3 dB
@@ -144,39 +142,48 @@ of the release run.
      -
      - at least 20 dB (stretch)
      - extracted
-     - release
    * - start-up time to 2%
      - EN edge, no load and 10 mA
      -
-     - 7.78 us
-     - 9.45 us
+     - 7.73 us
+     - 9.33 us
      - at most 20 us
      - extracted
-     - release
-   * - start-up peak
-     - EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps
+   * - start-up time to 2% after the supply
+     - EN tied to VIN, 1 us and 10 us ramps, from VIN reaching 1.5 V; EN edge 15 us after a ramp
      -
-     - 1.322 V
-     - 1.499 V
+     - 9.90 us
+     - 12.99 us
+     - at most 20 us
+     - extracted
+   * - start-up peak
+     - EN edge, re-enable after 5 us and after 1.5 us
+     -
+     - 1.278 V
+     - 1.431 V
      - at most 1.32 V
      - extracted
-     - release
+   * - start-up peak after the supply
+     - 1 us, 10 us and 200 us ramps with EN tied to VIN, EN edge after a ramp
+     -
+     - 1.250 V
+     - 1.269 V
+     - at most 1.32 V
+     - extracted
    * - quiescent current
      - no load, tt
      -
-     - 61.6 uA
+     - 91.1 uA
      -
      - at most 120 uA
      - extracted
-     - release
    * - model phase-margin error
      - VPT probe, 1 mA
      -
-     - 0.24 deg
-     - 0.35 deg
+     - 0.25 deg
+     - 0.36 deg
      - at most 6 deg
      - model and extracted
-     - release
    * - supply rejection at 1 MHz, model
      - 10 mA, at each corner's supply
      - -1.0 dB
@@ -184,7 +191,6 @@ of the release run.
      -
      - at least 20 dB (stretch)
      - model
-     - release
 
 Typical curves
 --------------
@@ -196,15 +202,18 @@ leaves for that bench (build/signoff/schtill.sim.step for the step bench). The
 view is read from the netlists of each run, and "extracted" has the same
 meaning as in the table above.
 
-Phase margin against load
+Loop margins against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. figure:: img/pm_load.png
    :width: 100%
 
-   Phase margin at the VPT probe against load at the five corners, with zero
-   load at the left edge, from the loop bench of the release run at 733ded6 on
-   the extracted view. The least margin is 47.3 deg at ff_cold near 127 uA.
+   Phase margin with every loop broken at G (left, row 2) and margin at the
+   VPT probe (right) against load at the five corners, with zero load at the
+   left edge, from the loop_g and loop benches of the CI run at e587c3a on the
+   extracted view. The least margin at G is 49.5 deg at ss_cold, 10 mA. At
+   light load the VPT return ratio has a right-half-plane pole, so its margin
+   there is not a phase margin.
 
 Main loop Q against load
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -213,8 +222,8 @@ Main loop Q against load
    :width: 100%
 
    Q of the main loop's complex pair (FB probe) against load at the five
-   corners, from ``signoff sim signoff/schtill.toml loop_fb`` at 3c32b60 on the
-   extracted view. A load whose non-dominant poles are real has no pair and is
+   corners, from the loop_fb bench of the CI run at e587c3a on the extracted
+   view. A load whose non-dominant poles are real has no pair and is
    left out.
 
 Load step
@@ -224,8 +233,7 @@ Load step
    :width: 100%
 
    Output during the 0 to 10 mA load step with 1 us edges at tt and ss_hot,
-   from ``signoff sim signoff/schtill.toml step --corner tt,ss_hot`` at commit
-   c6ddbf8 on the extracted view.
+   from the step bench of the CI run at e587c3a on the extracted view.
 
 For bursts of the synthesizer (3 mA) and the LNA (7 mA) with 100 ns to 1 us
 edges, runs/burst_load.md gives the model's deviation and settling per edge
@@ -258,9 +266,20 @@ Start-up
 .. figure:: img/startup.png
    :width: 100%
 
-   Output at tt for the EN edges and the 10 us and 200 us supply ramps at no
-   load and 10 mA, from ``signoff sim signoff/schtill.toml startup --corner
-   tt`` at commit c6ddbf8 on the extracted view.
+   Output at tt for the EN edges and re-enables, the 10 us supply ramp and the
+   200 us supply ramp with EN tied to VIN, at no load and 10 mA, from the
+   startup, startup_supply and startup_ramp benches of the CI run at e587c3a
+   on the extracted view.
+
+EN may be tied to VIN, and no delay is needed between the supply and EN. An
+undervoltage hold keeps the regulator off while VIN is below its trip
+(rising 0.92 to 1.42 V over the corners, with 37 to 68 mV of hysteresis, from
+runs of the bias block alone on its schematic) or still rising faster than
+about 30 mV/us, so a
+fast supply ramp starts like an EN edge at full supply and a slow ramp is
+followed. With EN tied to VIN the output is within 2% within 12.99 us of VIN
+reaching 1.5 V (ss_cold, 1 us ramp, no load), and an EN edge 15 us after a
+ramp starts as fast as one long after it.
 
 Area
 ----
@@ -280,14 +299,15 @@ yet, so the total area is not known.
 Not yet met
 -----------
 
-- A load step from 10 mA to zero or back moves the output by up to 216 mV at
-  ss_hot (85 C, 1.5 V), against 180 mV. It stays within 180 mV at the other
-  corners.
-- At 1.5 V the supply rejection at 10 kHz is 26.4 dB at ss_hot, 28.5 dB at
-  ff_hot and 35.6 dB at tt, against 36 dB. At 2.0 and 2.5 V it is at least
-  40.5 dB everywhere.
-- If you take EN low for only a few microseconds at no load, the output is
-  still near 0.8 V when EN returns, and it then overshoots to 1.499 V at
-  ss_cold (1.458 V at ss_hot, 1.322 V at tt). A first enable from 0 V and a
-  supply ramp with EN tied to VIN stay below 1.32 V at every corner.
+- A load step from 10 mA to zero moves the output by up to 184 mV at ss_hot
+  (85 C, 1.5 V), against 180 mV, and the step from zero to 10 mA by 161 mV.
+  It stays within 141 mV at the other corners.
+- At 1.5 V the supply rejection at 10 kHz is 26.4 dB at ss_hot, 28.4 dB at
+  ff_hot and 35.5 dB at tt, against 36 dB. At 2.0 and 2.5 V it is at least
+  40.4 dB everywhere.
+- If you take EN low for only about 1.5 us at no load, the output is still
+  near 0.8 V when EN returns, and it then overshoots to 1.431 V at ss_cold
+  (1.307 V at ss_hot, 1.278 V at tt). After 5 us low it peaks at 1.300 V at
+  ss_cold. A first enable from 0 V and every supply ramp with EN tied to VIN
+  stay below 1.32 V at every corner.
 - Supply rejection at 1 MHz is a few dB only, far from the 20 dB stretch goal.

@@ -764,6 +764,18 @@ at tt, 30.60 at ss_hot and 40.72 at ff_cold (``signoff run --only faults``,
 which timed out at ff_hot and in its clean run; each fault run has 60
 minutes with two workers).
 
+What the VPT figure is
+~~~~~~~~~~~~~~~~~~~~~~
+
+The README and the datasheet gave row 2 as the phase margin of every loop,
+read at the VPT probe, with 47.3 degrees at worst. Both halves were wrong.
+Breaking VPT from VOUT leaves Cc (G to VOUT) and Cf (VOUT to the feedback
+stage) closed, so that probe does not open every loop, and at light load
+its return ratio has a right-half-plane pole, so the margin read at its
+crossing is not a phase margin there. Row 2 is now given at G, from loop_g,
+and the VPT figure is given as what it is: the sign-off row at the pass
+device's drain with Cc and Cf closed.
+
 Start-up after a supply ramp
 ----------------------------
 
@@ -853,4 +865,14 @@ EN-edge starts take 9.33 us at worst, the re-enable from 0.8 V peaks at
 tt, and the re-enable after 5 us at 1.3000 V at ss_cold, each no higher than
 before but for the 0.16 mV at ss_cold. The bias start (0.711 uA at ss_cold,
 0 us) and the quiescent current (91.1 uA at tt) did not move.
+
+With the detector, the operating point of the step, iq and light_step
+benches and the dc bench's first try are found only by ngspice's transient
+fallback, which signoff notes. Before it, Newton found that point directly.
+Both are the held state: in an ``op`` of the step deck at tt, ``uv`` sits at
+VIN and VOUT near 0 V with the old hold (Newton) and with the new one (the
+10 us fallback, VOUT 0.03 V), and the transient then starts the regulator
+before any measurement. In the CI run at e587c3a the step deviations moved
+by 0.2 mV or less from the runs before, and the quiescent current and the
+light-load settling did not move.
 

@@ -308,3 +308,10 @@ now.
      - high
      - 1 us filter; a rise detector holds fast ramps.
      - startup_supply, row supply_startup_time: 12.99 us worst.
+   * - D1
+     - The documents called the VPT margin every loop's phase margin, but Cc
+       and Cf stay closed there and its light-load return ratio has a
+       right-half-plane pole.
+     - medium
+     - Give row 2 at G.
+     - README and datasheet tables, read after the CI run.

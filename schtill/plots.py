@@ -305,31 +305,41 @@ def draw_against_load(axes, corner, loads_ua, values, label):
     axes.plot(x[zero], values[zero], "s", color=colour, markersize=5)
 
 
+# Each panel: bench, figure prefix, title
+PM_PANELS = (
+    ("loop_g", "g_pm_deg_", "every loop broken at G (row 2)"),
+    ("loop", "vpt_pm_deg_", "VPT probe, Cc and Cf closed"),
+)
+
+
 def plot_pm_load(runs, corners, out):
     views, loads, margins = {}, {}, {}
-    for corner in CORNERS:
-        folder = runs.folder("loop", corner)
-        figures = Figures(folder)
-        views[corner] = read_view(folder)
-        loads[corner] = figures.indexed("load_ua_")
-        margins[corner] = figures.indexed("vpt_pm_deg_")
-        say(f"pm_load: {corner} worst {min(margins[corner]):.2f} deg")
+    for bench, prefix, _ in PM_PANELS:
+        for corner in CORNERS:
+            folder = runs.folder(bench, corner)
+            figures = Figures(folder)
+            views[f"{bench} {corner}"] = read_view(folder)
+            loads[bench, corner] = figures.indexed("load_ua_")
+            margins[bench, corner] = figures.indexed(prefix)
+            say(f"pm_load: {bench} {corner} worst {min(margins[bench, corner]):.2f} deg")
     view = one_view(views)
-    reference = loads["tt"]
-    for corner in CORNERS:
-        if not np.allclose(loads[corner], reference, rtol=1e-3):
-            raise PlotError(f"{runs.folder('loop', corner)}: its loads differ from those at tt")
+    reference = loads["loop", "tt"]
+    for key, found in loads.items():
+        if not np.allclose(found, reference, rtol=1e-3):
+            raise PlotError(f"{runs.folder(*key)}: its loads differ from those of loop at tt")
 
-    figure, axes = new_figure()
-    for corner in CORNERS:
-        draw_against_load(axes, corner, loads[corner], margins[corner], f"{corner} ({corners[corner]})")
-    axes.axhline(PM_LIMIT_DEG, color="red", linestyle="--", linewidth=1.0, label=f"limit {PM_LIMIT_DEG:g} deg")
-    load_axis(axes, reference)
-    axes.set_ylabel("phase margin (deg)")
-    axes.set_title(f"Phase margin at the VPT probe against load, 100 pF, five corners\n{view}", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="best")
-    source = runs.source("loop")
+    figure, axes = new_figure(1, 2, sharey=True)
+    for panel, (bench, _, title) in zip(axes, PM_PANELS):
+        for corner in CORNERS:
+            draw_against_load(panel, corner, loads[bench, corner], margins[bench, corner], f"{corner} ({corners[corner]})")
+        panel.axhline(PM_LIMIT_DEG, color="red", linestyle="--", linewidth=1.0, label=f"limit {PM_LIMIT_DEG:g} deg")
+        load_axis(panel, reference)
+        panel.set_title(title, fontsize=9)
+        panel.grid(True, alpha=0.3)
+    axes[0].set_ylabel("margin (deg)")
+    axes[1].legend(fontsize=7, loc="best")
+    figure.suptitle(f"Loop margins against load, 100 pF, five corners\n{view}", fontsize=10)
+    source = "; ".join(sorted({runs.source(bench) for bench, _, _ in PM_PANELS}))
     footer(figure, source)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, os.path.join(out, "pm_load.png"), source)

@@ -43,48 +43,53 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/schtill.toml --release` on a clean clone at commit 733ded6, with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Every figure of that run equals the one of the CI run at 96274f9. That run lost the FB probe at ss_hot to a failed operating point, so the FB row at ss_hot comes from `signoff sim signoff/schtill.toml loop_fb --corner ss_hot` at d7ca504, whose deck solves the same matrix as the CI run's. Row 7 and the model's rejection come from the model bench of the same release run. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
+The transistor figures below come from the CI run of commit e587c3a on a clean clone (`.ci/run`, which runs `make test`), with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from the model bench of the same run. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
 | row | figure | limit | worst value | where | view | status |
 |---|---|---|---|---|---|---|
 | regulates at tt | output at 1 mA after enable | 1.164 to 1.236 V | 1.1990 V | tt | extracted | met |
 | regulates | output at 1 mA after enable | 1.164 to 1.236 V | 1.1978 to 1.1990 V | all corners | extracted | met |
 | 1 | output over 0 to 10 mA at 1.5 and 2.5 V | 1.164 to 1.236 V | 1.1942 to 1.1993 V | ss_hot and ff_cold, 1.5 V | extracted | met |
-| 1 | the same over 20 fixed-seed mismatch samples | 1.164 to 1.236 V | 1.1843 to 1.2117 V | ss_hot and ss_cold, 2.5 V | extracted | met |
-| 2 | phase margin at the VPT probe, zero load and 20 loads | at least 45 deg | 47.26 deg (59.47 deg at tt) | ff_cold, 127 uA | extracted | met |
-| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 216 mV (139 to 153 mV at tt) | ss_hot, rising edge | extracted | unmet |
-| 3 | settling to 1% after each edge | at most 10 us | 6.21 us | ss_hot | extracted | met |
-| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5, 2.0 and 2.5 V | at least 36 dB | 26.4 dB (35.6 dB at tt) | ss_hot, 1.5 V | extracted | unmet |
-| 5 | start-up time to 2%, no load and 10 mA | at most 20 us | 9.45 us | ss_cold, no load | extracted | met |
-| 5 | start-up peak: EN edge, re-enable from 0.8 V, 10 us and 200 us supply ramps with EN tied to VIN | at most 1.32 V | 1.499 V on the re-enable (1.301 V for every other case) | ss_cold, no load | extracted | unmet |
+| 1 | the same over 20 fixed-seed mismatch samples | 1.164 to 1.236 V | 1.1817 to 1.2090 V | ss_hot, 1.5 V, and ss_cold, 2.5 V | extracted | met |
+| 2 | phase margin with every loop broken at G, zero load and 20 loads | at least 45 deg | 49.53 deg (64.26 deg at tt) | ss_cold, 10 mA | extracted | met |
+| sign-off | margin at the VPT probe (the pass device's drain, with Cc and Cf closed), zero load and 20 loads | at least 45 deg | 47.55 deg (59.91 deg at tt) | ff_cold, 88.6 uA | extracted | met |
+| 3 | deviation on a 0 to 10 mA step, 1 us edges | at most 180 mV | 184.3 mV (140.2 mV at tt) | ss_hot, falling edge | extracted | unmet |
+| 3 | settling to 1% after each edge | at most 10 us | 1.78 us | ss_cold | extracted | met |
+| 4 | supply rejection at 10 kHz, 10 mA, VIN 1.5, 2.0 and 2.5 V | at least 36 dB | 26.4 dB (35.5 dB at tt) | ss_hot, 1.5 V | extracted | unmet |
+| 5 | start-up time to 2% after an EN edge, no load and 10 mA | at most 20 us | 9.33 us | ss_cold, no load | extracted | met |
+| 5 | start-up time to 2% from VIN reaching 1.5 V, EN tied to VIN (1 us and 10 us ramps), or from an EN edge 15 us after a ramp | at most 20 us | 12.99 us | ss_cold, 1 us ramp, no load | extracted | met |
+| 5 | start-up peak: EN edge, re-enable after 5 us and after 1.5 us (about 0.8 V left) | at most 1.32 V | 1.431 V on the re-enable after 1.5 us (1.300 V after 5 us) | ss_cold, no load | extracted | unmet |
+| 5 | start-up peak: 1 us, 10 us and 200 us supply ramps with EN tied to VIN, EN edge after a ramp | at most 1.32 V | 1.2693 V | ss_cold, 10 mA | extracted | met |
 | bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | extracted | met |
-| bias | bias reference current | at least 0.5 uA | 0.7115 uA | ss_cold | extracted | met |
-| 6 | quiescent current at no load | at most 120 uA | 61.6 uA | tt | extracted | met |
-| 7 | model's phase margin against the transistors' at the VPT probe, 1 mA | at most 6 deg | 0.35 deg | ff_cold | model and extracted | met |
-| stretch | supply rejection at 1 MHz, 10 mA, transistors | at least 20 dB | 0.30 dB (1.98 dB at tt) | ss_hot, 1.5 V | extracted | unmet, gates nothing |
-| stretch | supply rejection at 1 MHz, 10 mA, model | at least 20 dB | -1.03 dB (1.40 dB at tt) | ss_hot | model | unmet, gates nothing |
-| own | phase margin of the main loop at the FB probe | at least 45 deg | 46.71 deg | ff_cold, 10 mA | extracted | met |
-| own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 2.96 us | ss_hot | extracted | met |
+| bias | bias reference current | at least 0.5 uA | 0.7113 uA | ss_cold | extracted | met |
+| 6 | quiescent current at no load | at most 120 uA | 91.1 uA | tt | extracted | met |
+| 7 | model's phase margin against the transistors' at the VPT probe, 1 mA | at most 6 deg | 0.36 deg | ff_cold | model and extracted | met |
+| stretch | supply rejection at 1 MHz, 10 mA, transistors | at least 20 dB | 0.33 dB (2.01 dB at tt) | ss_hot, 1.5 V | extracted | unmet, gates nothing |
+| stretch | supply rejection at 1 MHz, 10 mA, model | at least 20 dB | -1.04 dB (1.40 dB at tt) | ss_hot | model | unmet, gates nothing |
+| own | phase margin of the main loop at the FB probe | at least 45 deg | 46.90 deg | ff_cold, 10 mA | extracted | met |
+| own | light-load step 0 to 100 uA, 100 ns edges, settling to 1% | at most 10 us | 1.41 us | ss_hot | extracted | met |
 
-At 10 mA the loop_fb bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat). The VPT margins come from the loop bench:
+Row 2 is judged at G, the one node that every loop of the regulator passes through, where the return ratio has no right-half-plane pole at any load. The sign-off row at the VPT probe is kept, with the specification's 45 deg, but it does not open Cc and Cf. At 10 mA the loop_fb bench prints the main loop's crossing at the FB probe, its gain at 10 kHz and its DC gain (the DC gain where the phase at 10 Hz is still flat).
 
-| corner | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
-|---|---|---|---|---|
-| tt | 59.47 deg (88.6 uA) | 1.122 MHz | 42.57 dB | 74.70 dB |
-| ss_cold | 64.19 deg (61.6 uA) | 1.038 MHz | 41.46 dB | 53.45 dB |
-| ss_hot | 54.97 deg (0) | 0.862 MHz | 38.39 dB | 43.67 dB |
-| ff_cold | 47.26 deg (127 uA) | 1.317 MHz | 44.72 dB | not flat at 10 Hz |
-| ff_hot | 52.28 deg (183 uA) | 1.166 MHz | 43.04 dB | not flat at 10 Hz |
+At light load the VPT return ratio has a right-half-plane pole, so its margin there is not a phase margin.
+
+| corner | margin at G, worst (load) | margin at G, zero load | VPT margin, worst (load) | FB crossing at 10 mA | gain at 10 kHz | DC gain |
+|---|---|---|---|---|---|---|
+| tt | 64.26 deg (10 mA) | 73.93 deg | 59.91 deg (61.6 uA) | 1.124 MHz | 42.56 dB | 74.46 dB |
+| ss_cold | 49.53 deg (10 mA) | 67.70 deg | 64.68 deg (29.8 uA) | 1.040 MHz | 41.47 dB | 53.37 dB |
+| ss_hot | 50.83 deg (10 mA) | 58.67 deg | 64.51 deg (61.6 uA) | 0.862 MHz | 38.34 dB | 43.57 dB |
+| ff_cold | 71.28 deg (88.6 uA) | 76.69 deg | 47.55 deg (88.6 uA) | 1.319 MHz | 44.70 dB | 89.11 dB |
+| ff_hot | 83.83 deg (183 uA) | 93.58 deg | 52.58 deg (127 uA) | 1.167 MHz | 43.02 dB | not flat at 10 Hz |
 
 The model bench fits the Verilog-A model at each corner and compares the two at 1 mA (VPT probe):
 
 | corner | model | transistors | pm_error_deg | model psr_1m_db |
 |---|---|---|---|---|
-| tt | 74.58 deg | 74.82 deg | 0.24 | 1.40 dB |
-| ss_cold | 81.48 deg | 81.72 deg | 0.24 | 0.12 dB |
-| ss_hot | 78.96 deg | 79.18 deg | 0.22 | -1.03 dB |
-| ff_cold | 62.51 deg | 62.17 deg | 0.35 | 3.64 dB |
-| ff_hot | 64.03 deg | 64.23 deg | 0.20 | 2.23 dB |
+| tt | 75.05 deg | 75.29 deg | 0.25 | 1.40 dB |
+| ss_cold | 81.83 deg | 82.05 deg | 0.23 | 0.13 dB |
+| ss_hot | 79.37 deg | 79.59 deg | 0.22 | -1.04 dB |
+| ff_cold | 63.10 deg | 62.74 deg | 0.36 | 3.65 dB |
+| ff_hot | 64.59 deg | 64.78 deg | 0.20 | 2.24 dB |
 
 | drawn cell | area | DRC | LVS |
 |---|---|---|---|
@@ -93,9 +98,9 @@ The model bench fits the Verilog-A model at each corner and compares the two at 
 | schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
 | schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
 
-The cell areas, DRC and LVS come from the CI run at 96274f9 (`signoff run signoff/schtill_{cell}.toml`), where all four ended SIGNOFF PASS and the layout fault was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. That run took 4654 s and ended SIGNOFF OPEN for the regulator, with every failure on the pending list, and the divider fault was caught.
+The four cells ended SIGNOFF PASS in the same CI run (`signoff run signoff/schtill_{cell}.toml`), and the layout fault in the pass array was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. The whole CI run took 65 minutes, 3755 s of them in the regulator's spec check on eight cores, and ended SIGNOFF OPEN for the regulator, with every failure on the pending list.
 
-Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. Three faults are planted on copies in every CI run: the divider tapped one unit off (reg fails), a layout slip in the pass array (DRC or LVS fails) and C_N1a drawn as one 1 pF unit, a third of its 3 pF (tests/faults/comp_cn1.patch, row 2 fails at ss_hot with 37.41 deg on a patched copy). A fourth, Cc drawn at a tenth of its size (tests/faults/comp_cap.patch), is planted only in a release run, because its loop bench at ff_hot runs about an hour. In the release run at 733ded6 it failed row 2 at tt (8.64 deg), ss_cold and ss_hot, but at ff_cold and ff_hot, where the patched loop's margin is near or below zero, its operating point gave no margin, so signoff did not count it as caught. It is listed in signoff/pending.
+Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. Two faults are planted on copies in every CI run: the divider tapped one unit off (reg fails, caught in this run) and a layout slip in the pass array (DRC or LVS fails). Three more are planted only by `signoff run --release`, each rerunning a loop bench at five corners: each half of Cf at half its size (tests/faults/comp_cf.patch, which the margin at G catches), C_N1a drawn at a third (tests/faults/comp_cn1.patch) and Cc drawn at a tenth (tests/faults/comp_cap.patch). In the release run at 733ded6 the Cc fault failed the VPT row at tt (8.64 deg), ss_cold and ss_hot, but at ff_cold and ff_hot, where the patched loop's margin is near or below zero, its operating point gave no margin, so signoff did not count it as caught. It is listed in signoff/pending. No release run has been made on the present circuit.
 
 ## Long records
 
@@ -128,7 +133,7 @@ make plots            # the datasheet's curves from a sign-off run's folders and
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and the three start-up benches (startup for the EN edges, startup_supply for the starts after 1 us, 10 us and 5 us supply ramps, startup_ramp for a 200 us ramp) void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (every loop, the specification's row) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches, the model bench and dc find their operating point by a transient from the full supply in 10 ns steps (100 us for psr, 30 us for the loop and model benches, 60 us as dc's fallback), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
+Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (at the pass device's drain, with Cc and Cf closed) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches, the model bench and dc find their operating point by a transient from the full supply in 10 ns steps (100 us for psr, 30 us for the loop and model benches, 60 us as dc's fallback), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
 
 The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench's probes fit it too. The model bench (`python3 -m schtill.model`) characterises each drawn block at the run's corner on the netlists that sign-off passes it, fits the model's parameters, compiles it with OpenVAF and prints the model's margin at 1 mA against the transistors' (pm_error_deg) and its rejection at 1 MHz (psr_1m_db). The design notes give its structure and where each parameter comes from.
 
