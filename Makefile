@@ -62,7 +62,7 @@ rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
 
 # Run the regulator's benches at the crossings outside the specification's corners (not in CI)
-CROSSING_BENCHES := reg bias_start psr step light_step startup startup_supply startup_ramp loop loop_fb loop_g
+CROSSING_BENCHES := reg bias_start psr step light_step startup startup_supply startup_ramp startup_supply_slow loop loop_fb loop_g
 
 .PHONY: crossings
 crossings: gds

@@ -131,7 +131,7 @@ make plots            # the datasheet's curves from a sign-off run's folders and
 
 `make test` is what CI runs (`.ci/run`, which installs the Python packages first). signoff/schtill.toml signs every row of the specification with the four drawn cells taken from their extracted netlists (capacitance only) and the bias block and the divider from their schematics. Each drawn cell also has a configuration of its own (signoff/schtill_ea.toml and the others), which checks DRC, LVS and one row on that cell alone. The GDS is built by layout/draw_core.py from the kit's PCells and is never committed.
 
-The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and the three start-up benches (startup for the EN edges, startup_supply for the starts after 1 us, 10 us and 5 us supply ramps, startup_ramp for a 200 us ramp) void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
+The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and the four start-up benches (startup for the EN edges, startup_supply for the starts after 1 us, 10 us and 5 us supply ramps, startup_supply_slow for ramps of 30 to 55 us, startup_ramp for a 200 us ramp) void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
 Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (at the pass device's drain, with Cc and Cf closed) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches, the model bench and dc find their operating point by a transient from the full supply in 10 ns steps (100 us for psr, 30 us for the loop and model benches, 60 us as dc's fallback), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
 
