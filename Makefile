@@ -61,15 +61,19 @@ CORE_CELLS := schtill_ea schtill_ccfb schtill_comp schtill_pass
 rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
 
-# Run the regulator's benches at the crossings outside the specification's corners (not in CI)
-CROSSING_BENCHES := reg bias_start psr step light_step startup startup_supply startup_ramp startup_supply_slow loop loop_fb loop_g
+# Run the regulator's benches at the crossings outside the specification's corners (not in CI);
+# startup_supply_slow runs one ramp and load a run, so its sweep is given here
+CROSSING_BENCHES := reg bias_start psr step light_step startup startup_supply startup_ramp loop loop_fb loop_g
 
 .PHONY: crossings
 crossings: gds
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench at the crossings"; \
 		$(SIGNOFF) sim crossings/schtill_crossings.toml $$bench || status=1; \
-	done; exit $$status
+	done; \
+	echo "== startup_supply_slow at the crossings"; \
+	$(SIGNOFF) sim crossings/schtill_crossings.toml startup_supply_slow --at tramp=30,40,50,55 --at rload=1e9,120 || status=1; \
+	exit $$status
 
 # Long records outside CI, each written under runs/ with its command and commit, a failed one too
 MISMATCH_SAMPLES := 300

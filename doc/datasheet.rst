@@ -7,7 +7,7 @@ external capacitor. It runs from a 1.5 to 2.5 V rail and is stable with
 meant for the synthesizer and LNA supplies of a 2.4 GHz radio whose rail is
 shared with digital logic.
 
-Three figures of the specification are not met yet. They are listed at the
+Four figures of the specification are not met yet. They are listed at the
 end.
 
 Pins
@@ -152,8 +152,15 @@ margin there is not a phase margin.
    * - start-up time to 2% after the supply
      - EN tied to VIN, 1 us and 10 us ramps, from VIN reaching 1.5 V; EN edge 15 us after a ramp
      -
-     - 9.90 us
+     - 9.04 us
      - 12.99 us
+     - at most 20 us
+     - extracted
+   * - start-up time to 2% after a slower supply ramp
+     - EN tied to VIN, 30, 40, 50 and 55 us ramps, from VIN reaching 1.5 V
+     -
+     - 8.39 us
+     - 20.10 us
      - at most 20 us
      - extracted
    * - start-up peak
@@ -164,10 +171,10 @@ margin there is not a phase margin.
      - at most 1.32 V
      - extracted
    * - start-up peak after the supply
-     - 1 us, 10 us and 200 us ramps with EN tied to VIN, EN edge after a ramp
+     - 1 to 200 us ramps with EN tied to VIN, EN edge after a ramp
      -
-     - 1.250 V
-     - 1.269 V
+     - 1.278 V
+     - 1.295 V
      - at most 1.32 V
      - extracted
    * - quiescent current
@@ -273,13 +280,17 @@ Start-up
 
 EN may be tied to VIN, and no delay is needed between the supply and EN. An
 undervoltage hold keeps the regulator off while VIN is below its trip
-(rising 0.92 to 1.42 V over the corners, with 37 to 68 mV of hysteresis, from
+(rising 0.92 to 1.42 V over the corners, with 37 to 67 mV of hysteresis, from
 runs of the bias block alone on its schematic) or still rising faster than
-about 30 mV/us, so a
-fast supply ramp starts like an EN edge at full supply and a slow ramp is
-followed. With EN tied to VIN the output is within 2% within 12.99 us of VIN
-reaching 1.5 V (ss_cold, 1 us ramp, no load), and an EN edge 15 us after a
-ramp starts as fast as one long after it.
+about 75 mV/us (70 to 130 mV/us over the corners), so a fast supply ramp
+starts like an EN edge at full supply and a slower ramp is followed. With EN
+tied to VIN the output is within 2% within 12.99 us of VIN reaching 1.5 V for
+ramps of 1 and 10 us (ss_cold, 1 us ramp, no load), and an EN edge 15 us
+after a ramp starts as fast as one long after it. At no load the output runs
+about 0.5 us times the ramp rate above 1.2 V while VIN still rises, so at ff
+a ramp to 2.5 V of 50 to 54 us starts late (Not yet met); ramps of 30 to
+55 us start within 16.3 us otherwise, and every start after a supply ramp
+peaks at or below 1.295 V.
 
 Area
 ----
@@ -310,4 +321,10 @@ Not yet met
   (1.307 V at ss_hot, 1.278 V at tt). After 5 us low it peaks at 1.300 V at
   ss_cold. A first enable from 0 V and every supply ramp with EN tied to VIN
   stay below 1.32 V at every corner.
+- With EN tied to VIN and no load, a supply ramp to 2.5 V of 50 to 54 us
+  (45 to 51 mV/us) at ff starts late: the output runs 2.0 to 2.4% above its
+  final value while VIN still rises and enters the 2% band only as the ramp
+  ends, 20.0 to 21.6 us after VIN reaches 1.5 V at ff_hot (20.04 us for the
+  50 us ramp at ff_cold), against 20 us. At 10 mA, and at the other corners,
+  every ramp meets it.
 - Supply rejection at 1 MHz is a few dB only, far from the 20 dB stretch goal.

@@ -419,26 +419,28 @@ stacked NMOS gate drops against about 30 nA from the core, with 15 nA more
 while held for hysteresis. It follows the threshold voltage, so it is
 highest where the loop needs the most headroom. Its input is VIN through
 2 MOhm of rhigh and 0.5 pF of cap_cmim, about 1 us (2 us at ss_cold), which
-only filters dips. A rise detector (1 pF from VIN into an NMOS mirror against
+only filters dips. A rise detector (0.4 pF from VIN into an NMOS mirror against
 about 30 nA from the core) opens the trip stack while VIN rises faster than
-about 30 mV/us, so a 1 us or 10 us ramp is let go as it ends and starts like
-an EN edge at full supply, and a 200 us ramp (at most 12.5 mV/us) is
-followed. Once VIN is good a switch bypasses the detector, so a supply step in
+about 75 mV/us (70 to 130 mV/us over the corners, part "Ramps near the
+detector's threshold" below), so a 1 us or 10 us ramp is let go as it ends
+and starts like an EN edge at full supply, and a slower ramp, such as the
+200 us ramp, is followed. Once VIN is good a switch bypasses the detector, so a supply step in
 use never holds the regulator. While asleep the stack is cut off from ``uv``
 and ``uv`` is held high, so the hold is already on when the core wakes, and
 the detector rests with ``sr`` at GND. Neither draws current with EN low.
 
 The trip points below come from scratch runs of schtill_bias alone on the
-schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms.
+schematic (with the 0.4 pF detector), with EN tied to VIN through 1 kOhm and
+VIN swept at 1.8 V/ms.
 
 ========  ==============  ===============
 corner    rising VIN (V)  falling VIN (V)
 ========  ==============  ===============
-tt        1.174           1.125
-ss_cold   1.424           1.382
-ss_hot    1.143           1.084
+tt        1.173           1.125
+ss_cold   1.423           1.382
+ss_hot    1.141           1.084
 ff_cold   1.197           1.160
-ff_hot    0.918           0.850
+ff_hot    0.917           0.850
 ========  ==============  ===============
 
 Levels in shutdown
@@ -875,4 +877,87 @@ VIN and VOUT near 0 V with the old hold (Newton) and with the new one (the
 before any measurement. In the CI run at e587c3a the step deviations moved
 by 0.2 mV or less from the runs before, and the quiescent current and the
 light-load settling did not move.
+
+Ramps near the detector's threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1 pF the rise detector held a ramp for as long as VIN rose faster than
+about 30 mV/us at tt, 42 to 46 mV/us at ff_cold and 50 to 56 mV/us at ff_hot,
+whatever VIN's level. A ramp to 2.5 V just faster than that passes 1.5 V at
+60% of its time, so it was held for 40% of its time after VIN reached 1.5 V
+and its start came on top. The startup_supply_slow bench times ramps of 30,
+40, 50 and 55 us to the corner's supply, with EN tied to VIN, from VIN
+reaching 1.5 V. With the 1 pF detector (``signoff sim`` of that bench at
+ff_cold, at 090dc6c) the starts took 20.33 to 29.99 us at no load and 16.63
+to 26.23 us at 10 mA.
+
+Two bounds set the detector. A ramp held to its end ends 1 V / r after VIN
+reaches 1.5 V (for a 2.5 V supply and a rate r), and the start after it takes
+4 to 9 us more (the EN edges above), so only ramps faster than about
+90 mV/us may be held. A ramp that is let go while it still rises is
+followed with the output above its final value by about 0.5 us times the
+rate at no load (1.2266 V against 1.1975 V during a 45 us ramp at ff_hot), and
+a 14 us ramp let go 3.5 us before its end peaked at 1.323 V (below), so ramps
+much faster than about 150 mV/us must be held.
+
+The attempts, in scratch runs of one regulator on the extracted cells with
+the bias block from its schematic unless a bench is named:
+
+1. A timer ended the detector's hold 4 to 9 us after the level trip (an
+   0.18 pF capacitor charged by 15 nA from the core, shorting the detector's
+   mirror once it reached an NMOS threshold). startup_supply_slow at tt,
+   ss_hot, ff_cold and ff_hot gave 20.10 us at worst (ff_hot, 50 us ramp, no
+   load) and peaks up to 1.2841 V; at ss_cold its four-regulator deck did not
+   finish within 30 minutes, so the bench now runs one regulator a run. But the timer let fast ramps go too: at ff_hot, no load, a
+   12 us ramp peaked at 1.292 V and a 14 us ramp at 1.323 V, and with a
+   0.12 pF timer the 10 us ramp peaked at 1.344 V. Not kept.
+2. The detector's capacitor at 0.4 pF in place of 1 pF, which raises its
+   threshold to 80 to 90 mV/us at tt, 70 to 80 at ss_hot, 110 to 120 at
+   ff_cold and 120 to 130 at ff_hot (schtill_bias alone, ramps to the corner's
+   supply). Kept. startup_supply_slow gives 20.04 us at ff_cold and 20.10 us
+   at ff_hot for the 50 us ramp at no load, at most 16.26 us for the others,
+   and peaks up to 1.2950 V (ff_cold, 30 us ramp, 10 mA). The ramps let go
+   at the trip peak at 1.2715 V (ff_hot, 22 us ramp, no load) and 1.2972 V
+   (ff_cold, 26 us ramp, 10 mA).
+3. The release point alone: with the hold opened by a forced switch at
+   ff_hot, no load, a 45 us ramp let go at VIN 1.5, 1.8 and 2.1 V started
+   18.18, 18.18 and 18.19 us after VIN reached 1.5 V, and a 30 us ramp 12.41
+   to 12.51 us. The output enters the band only as the ramp ends, so no hold
+   can start these ramps sooner. With the core current 25% higher (xr1
+   120 um long in place of 150 um) the output during the 50 us ramp at
+   ff_cold sat at 1.2167 V in place of 1.2224 V, inside the band, and the
+   start met the row. That moves every bias current, every row and the
+   quiescent current, so it is not part of this repair.
+
+So the row is still missed at no load at ff, where the output runs 2.0 to
+2.4% high while VIN rises at 45 to 51 mV/us: ramps of 50 to 54 us to 2.5 V
+start 20.04 to 21.62 us after VIN reaches 1.5 V at ff_hot (20.87 us at
+52 us), and the 50 us ramp 20.04 us at ff_cold (the 52 us ramp 13.51 us).
+At 10 mA and at the other corners every ramp meets it.
+
+With the 0.4 pF detector, on the extracted cells (``signoff sim`` of
+startup_supply at every corner, times in us for the 1 us ramp, the 10 us
+ramp and the EN edge, then the highest peak of the three):
+
+=========  =====  =====  =====  =====  ========
+corner     load   1 us   10 us  EN     peak (V)
+=========  =====  =====  =====  =====  ========
+tt         none   6.36   9.04   7.74   1.2039
+tt         10 mA  5.36   6.42   4.50   1.2501
+ss_cold    none   12.99  10.33  9.32   1.2002
+ss_cold    10 mA  9.78   6.91   5.21   1.2689
+ss_hot     none   6.44   6.86   7.34   1.2026
+ss_hot     10 mA  6.04   5.12   4.80   1.2627
+ff_cold    none   6.37   11.75  8.14   1.2043
+ff_cold    10 mA  4.99   8.44   4.27   1.2298
+ff_hot     none   4.46   9.33   5.51   1.2077
+ff_hot     10 mA  4.44   7.81   3.60   1.2383
+=========  =====  =====  =====  =====  ========
+
+The smaller capacitor lets the detector's node fall sooner after a ramp ends,
+so the 1 us ramps start up to 1.1 us sooner. The startup bench did not move:
+the re-enable after 1.5 us peaks at 1.4314 V at ss_cold (1.43136 V before
+and after), and the EN-edge starts take 9.33 us at worst. The 200 us ramp
+peaks at 1.2543 V at worst (ss_cold, 10 mA, startup_ramp at every corner).
+The trip table above is from runs with the 0.4 pF detector.
 

@@ -308,6 +308,12 @@ now.
      - high
      - 1 us filter; a rise detector holds fast ramps.
      - startup_supply, row supply_startup_time: 12.99 us worst.
+   * - S2
+     - The rise detector held ramps to 2.5 V just above 45 mV/us until they
+       ended: 29.99 us at ff_cold.
+     - high
+     - Detector threshold raised to 70 to 130 mV/us.
+     - startup_supply_slow: 20.10 us worst, no load at ff; pending.
    * - D1
      - The documents called the VPT margin every loop's phase margin, but Cc
        and Cf stay closed there and its light-load return ratio has a

@@ -59,7 +59,8 @@ The transistor figures below come from the CI run of commit e587c3a on a clean c
 | 5 | start-up time to 2% after an EN edge, no load and 10 mA | at most 20 us | 9.33 us | ss_cold, no load | extracted | met |
 | 5 | start-up time to 2% from VIN reaching 1.5 V, EN tied to VIN (1 us and 10 us ramps), or from an EN edge 15 us after a ramp | at most 20 us | 12.99 us | ss_cold, 1 us ramp, no load | extracted | met |
 | 5 | start-up peak: EN edge, re-enable after 5 us and after 1.5 us (about 0.8 V left) | at most 1.32 V | 1.431 V on the re-enable after 1.5 us (1.300 V after 5 us) | ss_cold, no load | extracted | unmet |
-| 5 | start-up peak: 1 us, 10 us and 200 us supply ramps with EN tied to VIN, EN edge after a ramp | at most 1.32 V | 1.2693 V | ss_cold, 10 mA | extracted | met |
+| 5 | start-up time to 2% from VIN reaching 1.5 V, EN tied to VIN, 30, 40, 50 and 55 us ramps | at most 20 us | 20.10 us (20.04 us at ff_cold) | ff_hot, 50 us ramp, no load | extracted | unmet |
+| 5 | start-up peak: 1 to 200 us supply ramps with EN tied to VIN, EN edge after a ramp | at most 1.32 V | 1.2950 V | ff_cold, 30 us ramp, 10 mA | extracted | met |
 | bias | bias start-up after the supply ramp | at most 10 us | 0 us | all corners | extracted | met |
 | bias | bias reference current | at least 0.5 uA | 0.7113 uA | ss_cold | extracted | met |
 | 6 | quiescent current at no load | at most 120 uA | 91.1 uA | tt | extracted | met |
