@@ -17,9 +17,10 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 
 .control
 * Lengthen the transient fallback after Newton, gmin and source stepping to
-* 60 us in 10 ns steps. One mismatch sample in 600 (tt, 2.5 V) failed all
-* three and then ngspice's own 10 us fallback in 100 ns steps.
-optran 1 1 1 10n 60u 0
+* 100 us in 10 ns steps. One mismatch sample in 600 (tt, 2.5 V) failed all
+* three and then ngspice's own 10 us fallback in 100 ns steps, and one in 200
+* (ss_cold, 2.5 V) found no point from the end of a 60 us fallback.
+optran 1 1 1 10n 100u 0
 save v(vout)
 dc iload 0 10m 0.25m
 meas dc vout_min_v min v(vout)

@@ -47,7 +47,11 @@ corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C),
 ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The amplifier, feedback
 stage, compensation capacitors and pass device are taken from their
 extracted layouts (capacitance only), the bias block and divider from their
-schematics (view "extracted" below). Typical is the tt value, minimum and
+schematics (view "extracted" below). The two rows of starts after a supply
+ramp (1 to 55 us) and the start-up peak after the supply come from the CI run
+of commit 3ee84f0 in the same view, which has the present undervoltage hold;
+that run lost one dc mismatch sample to a time-out and was not rerun.
+Typical is the tt value, minimum and
 maximum are over the five corners. The model's figures come from the model
 bench of the same run. Row 2 of the specification is the phase margin with
 every loop broken at the pass gate G. The VPT probe leaves Cc and Cf closed,
@@ -321,10 +325,11 @@ Not yet met
   (1.307 V at ss_hot, 1.278 V at tt). After 5 us low it peaks at 1.300 V at
   ss_cold. A first enable from 0 V and every supply ramp with EN tied to VIN
   stay below 1.32 V at every corner.
-- With EN tied to VIN and no load, a supply ramp to 2.5 V of 50 to 54 us
-  (45 to 51 mV/us) at ff starts late: the output runs 2.0 to 2.4% above its
-  final value while VIN still rises and enters the 2% band only as the ramp
-  ends, 20.0 to 21.6 us after VIN reaches 1.5 V at ff_hot (20.04 us for the
-  50 us ramp at ff_cold), against 20 us. At 10 mA, and at the other corners,
-  every ramp meets it.
+- With EN tied to VIN and no load, a supply ramp to 2.5 V of about 50 to
+  54 us (45 to 51 mV/us) at ff starts late: the output runs 2.0 to 2.4% above
+  its final value while VIN still rises and enters the 2% band only as the
+  ramp ends, against 20 us. The 50 us ramp takes 20.10 us at ff_hot and
+  20.04 us at ff_cold (CI run at 3ee84f0); scratch runs of one regulator in the
+  same view took 20.87 us (52 us ramp) and 21.62 us (54 us ramp) at ff_hot.
+  At 10 mA, and at the other corners, every ramp meets it.
 - Supply rejection at 1 MHz is a few dB only, far from the 20 dB stretch goal.

@@ -650,6 +650,16 @@ Records and sign-off time
   steppings and lengthening the fallback to 60 us in 10 ns steps (optran 1 1 1
   10n 60u 0) found it and held it over the sweep. The dc bench now does that,
   and the record's second run had all 600 runs.
+- The CI run at 3ee84f0, the first with the 0.4 pF rise detector, lost the
+  dc bench's mismatch sample 13 at ss_cold, 2.5 V. After its 60 us fallback
+  Newton, gmin and source stepping failed again at the first point of the
+  sweep, so every point fell back to a transient and the run passed its 30
+  minutes. The DC equations leave the detector's capacitor out, so only the
+  fallback's end state had moved. The same deck swept all 41 points after a
+  fallback of 30 us or 100 us, or of 60 us with the 1 pF detector, but not of
+  60 us with 0.35 or 0.45 pF. The fallback is now 100 us. Reruns of all 210 dc decks of that CI run with
+  it swept every point: 209 found their point by Newton as before, and
+  sample 13 after one fallback, at 1.1979 V, as with the 1 pF detector.
 - The first run of the split loop benches lost loop_fb at ss_hot. Its
   transient operating point at 10 uA stopped with a timestep too small,
   where the combined deck had passed at every corner and load. The split decks
@@ -923,10 +933,10 @@ the bias block from its schematic unless a bench is named:
    ff_hot, no load, a 45 us ramp let go at VIN 1.5, 1.8 and 2.1 V started
    18.18, 18.18 and 18.19 us after VIN reached 1.5 V, and a 30 us ramp 12.41
    to 12.51 us. The output enters the band only as the ramp ends, so no hold
-   can start these ramps sooner. With the core current 25% higher (xr1
-   120 um long in place of 150 um) the output during the 50 us ramp at
-   ff_cold sat at 1.2167 V in place of 1.2224 V, inside the band, and the
-   start met the row. That moves every bias current, every row and the
+   can start these ramps sooner. With more core current (xr1 120 um long
+   in place of 150 um, a fifth less resistance) the output during the 50 us
+   ramp at ff_cold sat at 1.2167 V in place of 1.2224 V, inside the band,
+   and the start met the row. That moves every bias current, every row and the
    quiescent current, so it is not part of this repair.
 
 So the row is still missed at no load at ff, where the output runs 2.0 to

@@ -43,7 +43,7 @@ The sense device is a 1:600 copy of the pass device with its gate on G. Its curr
 
 ## Results
 
-The transistor figures below come from the CI run of commit e587c3a on a clean clone (`.ci/run`, which runs `make test`), with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from the model bench of the same run. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
+The transistor figures below come from the CI run of commit e587c3a on a clean clone (`.ci/run`, which runs `make test`), with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from the model bench of the same run. The three row-5 rows of starts after a supply ramp come from the CI run of commit 3ee84f0 in the same view, the first with the present undervoltage hold (its dc bench lost one mismatch sample to a time-out, since mended, and it was not rerun). The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
 | row | figure | limit | worst value | where | view | status |
 |---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ make plots            # the datasheet's curves from a sign-off run's folders and
 
 The benches are plain ngspice decks in benches/. They feed VIN from the corner's supply, VREF from 1.0 V through 10 kOhm and EN through 1 kOhm with 100 ns edges, and load VOUT with 100 pF of cap_cmim. iq, psr, step, light_step and the four start-up benches (startup for the EN edges, startup_supply for the starts after 1 us, 10 us and 5 us supply ramps, startup_supply_slow for ramps of 30 to 55 us, startup_ramp for a 200 us ramp) void their run when VOUT is outside 1.164 to 1.236 V where it should regulate, and reg prints both its lowest and highest output, so a dead or ringing regulator cannot pass.
 
-Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (at the pass device's drain, with Cc and Cf closed) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches, the model bench and dc find their operating point by a transient from the full supply in 10 ns steps (100 us for psr, 30 us for the loop and model benches, 60 us as dc's fallback), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
+Three benches break the loop with a Tian probe and write the AC data of each load: loop_g at the pass gate, between stage 2 and the feedback stage on one side and the pass and sense gates and Cc on the other (every loop of the regulator passes there), loop at VPT to VOUT (at the pass device's drain, with Cc and Cf closed) and loop_fb at FB to INN (the main loop with the local loops closed). They run side by side in sign-off. `python3 -m schtill.loop DIR [--probe vpt|fb|g]` reads such a folder and prints the margins, and for the FB probe at 10 mA the main loop's crossing, its gain at 10 kHz and its DC gain. It is the post step of the three benches. The psr, loop benches, the model bench and dc find their operating point by a transient from the full supply in 10 ns steps (100 us for psr and as dc's fallback, 30 us for the loop and model benches), because Newton, gmin and source stepping can end with the regulator still off or fail to converge.
 
 The model (model/schtill_ldo.va) has the pins of schtill_core, so the loop bench's probes fit it too. The model bench (`python3 -m schtill.model`) characterises each drawn block at the run's corner on the netlists that sign-off passes it, fits the model's parameters, compiles it with OpenVAF and prints the model's margin at 1 mA against the transistors' (pm_error_deg) and its rejection at 1 MHz (psr_1m_db). The design notes give its structure and where each parameter comes from.
 
