@@ -62,7 +62,8 @@ rules: gds
 	$(PYTHON) -m schtill.rules $(foreach cell,$(CORE_CELLS),$(GDS_DIR)/$(cell).gds)
 
 # Run the regulator's benches at the crossings outside the specification's corners (not in CI);
-# startup_supply_slow runs one ramp and load a run, so its sweep is given here
+# startup_supply_slow runs one ramp and load a run, so its sweep is given here, and the starts
+# after ramps to 2.5 V with ss and tt devices are signed as rows of their own
 CROSSING_BENCHES := reg bias_start psr step light_step startup startup_supply startup_ramp loop loop_fb loop_g
 
 .PHONY: crossings
@@ -73,6 +74,8 @@ crossings: gds
 	done; \
 	echo "== startup_supply_slow at the crossings"; \
 	$(SIGNOFF) sim crossings/schtill_crossings.toml startup_supply_slow --at tramp=30,40,50,55 --at rload=1e9,120 || status=1; \
+	echo "== signoff run crossings/schtill_supply_ramps.toml"; \
+	$(SIGNOFF) run crossings/schtill_supply_ramps.toml || status=1; \
 	exit $$status
 
 # Long records outside CI, each written under runs/ with its command and commit, a failed one too

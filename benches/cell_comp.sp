@@ -14,7 +14,7 @@ vinc in_c 0 0.2
 vg g 0 {vdd-1.0}
 
 .include ../ip/schtill_comp.spice
-xdut vin vout x n1 n1s in_n in_p in_c g schtill_comp
+xdut vin 0 vout x n1 n1s in_n in_p in_c g schtill_comp
 
 .control
 ac lin 1 1meg 1meg

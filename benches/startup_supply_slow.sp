@@ -1,4 +1,4 @@
-schtill startup_supply_slow: the start after a supply ramp of 30 to 55 us, timed
+schtill startup_supply_slow: the start after a supply ramp of 25 to 80 us, timed
 
 .param vdd=1.8 rload=1e9 vref=1.0 tramp=30
 
@@ -10,19 +10,23 @@ rref refsrc vref 10k
 .include ../ip/schtill_ldo.spice
 
 * supply ramp of tramp us to the corner's supply, EN tied to VIN through
-* 1 kOhm; one regulator a run, so that the ramps run side by side
+* 1 kOhm; one regulator a run, so that the ramps run side by side, each
+* running at least 40 us past the ramp's end
 vin_ramp vin_ramp 0 pwl(0 0 {tramp*1e-6} {vdd})
 ren_ramp vin_ramp en_ramp 1k
 xldo_ramp vin_ramp 0 en_ramp vref vout_ramp schtill_ldo
 rl_ramp vout_ramp 0 {rload}
 xcload_ramp vout_ramp 0 cap_cmim w=258.2u l=258.2u
 
+.csparam tstop={max(100e-6, tramp*1e-6 + 40e-6)}
+.csparam tend={max(98e-6, tramp*1e-6 + 38e-6)}
+
 .control
 save v(vout_ramp) v(vin_ramp)
-tran 5n 100u 0 10n
+tran 5n $&tstop 0 10n
 
 * check that the start ends in regulation
-meas tran end_ramp avg v(vout_ramp) from=98u to=100u
+meas tran end_ramp avg v(vout_ramp) from=$&tend to=$&tstop
 if (end_ramp lt 1.164) or (end_ramp gt 1.236)
   echo "Error: VOUT is outside 1.164 to 1.236 V at the end of the supply ramp"
 end
@@ -35,7 +39,7 @@ let t_supply_us = (last_exit - vin_up_ramp)*(last_exit gt vin_up_ramp)*1e6
 print t_supply_us
 
 * report the peak of the start
-meas tran peak_ramp max v(vout_ramp) from=0 to=100u
+meas tran peak_ramp max v(vout_ramp) from=0 to=$&tstop
 let vout_peak_v = peak_ramp
 print vout_peak_v
 .endc

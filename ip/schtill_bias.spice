@@ -60,18 +60,13 @@ xn19 sn on VIN GND sg13_hv_nmos w=0.5u l=0.5u  ; as xp17
 xn23 sp sleep GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds sp low in sleep, where only xp19 reaches it
 
 * undervoltage hold
-* The trip input is VIN through a short RC that only filters supply dips. The
-* rise detector below opens the trip stack while VIN rises faster than about
-* 75 mV/us, so a fast ramp is let go as it ends, whatever its final level, and
-* a slower ramp is followed. A ramp fast enough to be held passes from 1.5 to
-* 2.5 V in about 13 us or less.
+* The trip input is VIN through a short RC that only filters supply dips, so
+* a supply ramp of any rate is followed from the trip on.
 xruv VIN vf GND rhigh w=0.5u l=735u  ; 2 MOhm, high-sheet poly keeps it short
 xcuv vf GND cap_cmim w=18.2u l=18.2u  ; 0.5 pF, about 1 us with xruv at tt, 2 us at ss, -40 C
-xuva ud2 vf us GND sg13_hv_nmos w=16u l=1u  ; two gate drops set the trip; wide, so it stays under 1.45 V at ss, -40 C
+xuva ud vf us GND sg13_hv_nmos w=16u l=1u  ; two gate drops set the trip; wide, so it stays under 1.45 V at ss, -40 C
 xuvb us us GND GND sg13_hv_nmos w=16u l=1u  ; as xuva
 xuvc uv wake ud GND sg13_hv_nmos w=1u l=0.5u  ; cuts the stack off uv in sleep, so xuvp draws no current and the stack rests at GND
-xsls ud slew ud2 GND sg13_hv_nmos w=1u l=0.5u  ; opens the stack while VIN rises
-xslb ud vok ud2 GND sg13_hv_nmos w=1u l=0.5u  ; bypasses xsls once VIN is good, so a supply step in use never holds the regulator
 xuvp uv wake VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds uv high in sleep, so the hold is on when the core wakes
 xuvi uv pbc VIN VIN sg13_hv_pmos w=0.6u l=10u  ; about 30 nA from the core
 xuvh uvh pbc VIN VIN sg13_hv_pmos w=0.3u l=10u  ; about 15 nA more while held, for 40 to 60 mV of hysteresis
@@ -79,14 +74,6 @@ xuvs uvh vok uv VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum switch, drops xuvh onc
 xuvip vok uv VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
 xuvin vok uv GND GND sg13_hv_nmos w=0.5u l=0.5u  ; as xuvip
 xuvl enb vok VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds enb high like xp16 while VIN is short
-
-* supply rise detector
-xcsr sr VIN cap_cmim w=16.3u l=16.3u  ; 0.4 pF, so 30 nA at 75 mV/us; a faster ramp followed would overshoot, a slower one held would start late
-xsrd sr sr GND GND sg13_hv_nmos w=1u l=1u  ; takes the capacitor current
-xsrm slew sr GND GND sg13_hv_nmos w=1u l=1u  ; 1:1 copy against xsri
-xsri slew pbc VIN VIN sg13_hv_pmos w=0.3u l=5u  ; about 30 nA from the core, so ramps slower than about 75 mV/us are not held; a quarter of the gate area of xuvi, so the core node wakes nearly as fast as before
-xsrp slew wake VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum, holds slew high in sleep
-xsrh sr sleep GND GND sg13_hv_nmos w=0.5u l=0.5u  ; minimum, holds sr at GND in sleep
 
 * shutdown outputs
 xp20 off on VIN VIN sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter

@@ -338,7 +338,7 @@ def draw_row(drawing, groups, x=0.0):
 def draw_comp(layout):
     drawing = Drawing(layout, "schtill_comp")
     capacitors = [("comp.xcm", "X", "VOUT"), ("comp.xcc", "G", "VOUT"), ("comp.xcfn", "IN_N", "VOUT"),
-                  ("comp.xcfp", "IN_P", "VOUT"), ("comp.xcsc", "IN_C", "VOUT"), ("comp.xcn1", "N1", "VIN"),
+                  ("comp.xcfp", "IN_P", "VOUT"), ("comp.xcsc", "IN_C", "VOUT"), ("comp.xcn1", "N1", "GND"),
                   ("comp.xcn1b", "N1S", "VIN")]
 
     # Check that each capacitor is a whole number of units

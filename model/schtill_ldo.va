@@ -131,9 +131,9 @@ module schtill_ldo(VIN, GND, EN, VREF, VOUT, VPT, FB, INN);
         I(N1, GND) <+ en * (-0.5 * gm1e * V(VREF, INN) + gmme * (V(X, GND) - vx0) + g1e * (V(N1, GND) - vn10) + g1se * (V(VIN, GND) - vin0));
         I(N1, VIN) <+ c1 * ddt(V(N1, VIN)) + (1.0 - en) * gpull * V(N1, VIN);
 
-        // C_N1a fixed, C_N1b through the load-driven switch
+        // C_N1a to GND fixed, C_N1b to VIN through the load-driven switch
         gswe = gsw_off + gsw_on / (1.0 + pow(max(ipass, 0.0) / isw, nsw));
-        I(N1, VIN) <+ cn1a * ddt(V(N1, VIN));
+        I(N1, GND) <+ cn1a * ddt(V(N1, GND));
         I(N1, N1S) <+ gswe * V(N1, N1S);
         I(N1S, VIN) <+ (cn1b + cn1s) * ddt(V(N1S, VIN));
 

@@ -49,7 +49,7 @@ BLOCKS = {
                    ("SHDN", "xcore.shdn"), ("ISNS", "xcore.isns")),
     "schtill_ccfb": (("VIN", "vin"), ("GND", None), ("IN_N", "xcore.in_n"), ("IN_P", "xcore.in_p"),
                      ("IN_C", "xcore.in_c"), ("G", "g"), ("NB", "xcore.nb"), ("PB", "xcore.pb")),
-    "schtill_comp": (("VIN", "vin"), ("VOUT", "vout"), ("X", "xcore.x"), ("N1", "xcore.n1"),
+    "schtill_comp": (("VIN", "vin"), ("GND", None), ("VOUT", "vout"), ("X", "xcore.x"), ("N1", "xcore.n1"),
                      ("N1S", "xcore.n1s"), ("IN_N", "xcore.in_n"), ("IN_P", "xcore.in_p"),
                      ("IN_C", "xcore.in_c"), ("G", "g")),
     "schtill_pass": (("VIN", "vin"), ("G", "g"), ("VPT", "vout"), ("ISNS", "xcore.isns")),
@@ -655,7 +655,9 @@ def fit_model(run, ops, admittances, pass_sweep, divider):
     # Compensation capacitors
     y = comp[probe]
     values["cm"] = -y.capacitance("VOUT", "X")
-    values["cn1a"] = -y.capacitance("N1", "VIN")
+    # C_N1a goes to GND, so it is what N1's own capacitance keeps after its couplings to the other ports
+    values["cn1a"] = y.capacitance("N1", "N1") + sum(y.capacitance(row, "N1") for row, column in y.matrix
+                                                    if column == "N1" and row != "N1")
     values["cn1b"] = -y.capacitance("N1S", "VIN")
     values["cfn"] = -y.capacitance("VOUT", "IN_N")
     values["cfp"] = -y.capacitance("VOUT", "IN_P")
