@@ -21,6 +21,12 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 * three and then ngspice's own 10 us fallback in 100 ns steps, and one in 200
 * (ss_cold, 2.5 V) found no point from the end of a 60 us fallback.
 optran 1 1 1 10n 100u 0
+
+* Let Newton follow the sweep from the last point for up to 1000 iterations.
+* With the default 50 one mismatch sample (ff_cold, 2.5 V) lost the point at
+* 9.25 mA, and the fallback, which starts from zero with the full load on the
+* ideal sink, left VOUT at -14.8 V.
+option itl2=1000
 save v(vout)
 dc iload 0 10m 0.25m
 meas dc vout_min_v min v(vout)
