@@ -64,6 +64,40 @@ later) the same case finishes in 82 s with 31 and 32 mV of deviation
 (``signoff sim crossings/schtill_crossings.toml light_step --corner
 ff_cold_1v5``). The first run's stall was not looked into.
 
+Start-up
+--------
+
+The start-up benches were run at the five crossings at commit 1d2234e
+(``signoff sim crossings/schtill_crossings.toml startup startup_supply
+startup_ramp`` at no load, and startup_supply_slow with ramps of 30, 40, 50
+and 55 us at no load and 10 mA). Times are to 2% and in us, peaks in V.
+
+=================  ========  ============  ===========  ========  ===========  ===========
+case               EN edge   re-enable     1 and 10 us  200 us    30 to 55 us  30 to 55 us
+                   time      after 1.5 us  ramps, time  ramp,     ramps, time  ramps, peak
+                             peak                       peak
+=================  ========  ============  ===========  ========  ===========  ===========
+ss_cold_2v5        12.94     1.2348        12.91        1.2030    7.46         1.2989
+ff_cold_1v5        6.99      1.3402        7.22         1.2003    0.19         1.2536
+ff_hot_1v5         5.35      1.2554        5.37         1.1999    0            1.2060
+ff_passives_wcs    10.15     1.2311        10.14        1.2011    0            1.2370
+ss_passives_bcs    5.84      1.3542        5.84         1.2007    1.13         1.2608
+=================  ========  ============  ===========  ========  ===========  ===========
+
+Every start meets row 5 but the re-enable after 1.5 us at ff_cold_1v5 and
+ss_passives_bcs, which overshoots as it does at ss_cold (on the pending
+list). The first enables and the re-enables after 5 us peak at 1.2058 V at
+most, and the 1 us and 10 us supply ramps at 1.2104 V.
+
+Supply ramps to 2.5 V with ss and tt devices are signed as rows of their own
+in crossings/schtill_supply_ramps.toml, which ``make crossings`` runs with
+``signoff run``: ramps of 25, 30, 34, 40, 50, 60, 70 and 80 us at no load and
+10 mA, with ss devices (wcs passives) and tt devices at 2.5 V, -40 and 85 C.
+At 1d2234e it ended SIGNOFF PASS, with every start within 9.90 us of VIN
+reaching 1.5 V (ss, -40 C, 25 us ramp, no load) and every peak at or below
+1.2988 V (ss, -40 C, 50 us ramp, 10 mA). The design notes give each
+crossing.
+
 The runs were made with::
 
     signoff sim crossings/schtill_crossings.toml reg
@@ -71,3 +105,6 @@ The runs were made with::
     signoff sim crossings/schtill_crossings.toml step
     signoff sim crossings/schtill_crossings.toml light_step
     signoff sim crossings/schtill_crossings.toml psr
+    signoff sim crossings/schtill_crossings.toml startup startup_supply startup_ramp
+    signoff sim crossings/schtill_crossings.toml startup_supply_slow --at tramp=30,40,50,55 --at rload=1e9,120
+    signoff run crossings/schtill_supply_ramps.toml

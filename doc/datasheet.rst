@@ -7,7 +7,7 @@ external capacitor. It runs from a 1.5 to 2.5 V rail and is stable with
 meant for the synthesizer and LNA supplies of a 2.4 GHz radio whose rail is
 shared with digital logic.
 
-Four figures of the specification are not met yet. They are listed at the
+Three figures of the specification are not met yet. They are listed at the
 end.
 
 Pins
@@ -41,16 +41,17 @@ reference         1.0 V through 10 kOhm
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of commit e587c3a on a clean clone
+The figures come from the CI run of commit 1d2234e on a clean clone
 (``.ci/run``, which runs ``signoff run signoff/schtill.toml``), on five
 corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C),
 ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The amplifier, feedback
 stage, compensation capacitors and pass device are taken from their
 extracted layouts (capacitance only), the bias block and divider from their
-schematics (view "extracted" below). The two rows of starts after a supply
-ramp (1 to 55 us) and the start-up peak after the supply come from the CI run
-of commit 3ee84f0 in the same view, which has the present undervoltage hold;
-that run lost one dc mismatch sample to a time-out and was not rerun.
+schematics (view "extracted" below). In that run one dc mismatch sample
+lost its operating point, so the mismatch row comes from
+``signoff sim signoff/schtill.toml dc`` at fde4e25 in the same view, with
+the sweep's iteration limit raised. The starts after ramps to 2.5 V with ss
+and tt devices come from ``make crossings`` (below).
 Typical is the tt value, minimum and
 maximum are over the five corners. The model's figures come from the model
 bench of the same run. Row 2 of the specification is the phase margin with
@@ -85,9 +86,9 @@ margin there is not a phase margin.
      - extracted
    * - output voltage with mismatch
      - as above, 20 fixed-seed samples at each corner
-     - 1.182 V
+     - 1.185 V
      -
-     - 1.209 V
+     - 1.212 V
      - 1.164 to 1.236 V
      - extracted
    * - phase margin with every loop broken at G
@@ -134,37 +135,44 @@ margin there is not a phase margin.
      - extracted
    * - supply rejection at 10 kHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
-     - 26.4 dB
-     - 35.5 dB at 1.5 V, 42.6 dB at 2.0 V
+     - 26.5 dB
+     - 36.5 dB at 1.5 V, 53.7 dB at 2.0 V
      -
      - at least 36 dB
      - extracted
    * - supply rejection at 1 MHz
      - 10 mA, VIN 1.5, 2.0 and 2.5 V
-     - 0.3 dB
-     - 2.0 dB at 1.5 V
+     - 11.9 dB
+     - 17.1 dB at 1.5 V
      -
      - at least 20 dB (stretch)
      - extracted
    * - start-up time to 2%
      - EN edge, no load and 10 mA
      -
-     - 7.73 us
-     - 9.33 us
+     - 7.72 us
+     - 9.34 us
      - at most 20 us
      - extracted
    * - start-up time to 2% after the supply
      - EN tied to VIN, 1 us and 10 us ramps, from VIN reaching 1.5 V; EN edge 15 us after a ramp
      -
-     - 9.04 us
-     - 12.99 us
+     - 7.74 us
+     - 13.02 us
      - at most 20 us
      - extracted
    * - start-up time to 2% after a slower supply ramp
      - EN tied to VIN, 30, 40, 50 and 55 us ramps, from VIN reaching 1.5 V
      -
-     - 8.39 us
-     - 20.10 us
+     - 0.36 us
+     - 8.28 us
+     - at most 20 us
+     - extracted
+   * - start-up time to 2% after a ramp to 2.5 V, ss and tt devices
+     - EN tied to VIN, 25 to 80 us ramps, from VIN reaching 1.5 V, at 2.5 V, -40 and 85 C
+     -
+     -
+     - 9.90 us
      - at most 20 us
      - extracted
    * - start-up peak
@@ -175,10 +183,10 @@ margin there is not a phase margin.
      - at most 1.32 V
      - extracted
    * - start-up peak after the supply
-     - 1 to 200 us ramps with EN tied to VIN, EN edge after a ramp
+     - 1 to 200 us ramps with EN tied to VIN, EN edge after a ramp; 25 to 80 us ramps to 2.5 V with ss and tt devices
      -
-     - 1.278 V
-     - 1.295 V
+     - 1.255 V
+     - 1.299 V
      - at most 1.32 V
      - extracted
    * - quiescent current
@@ -197,8 +205,8 @@ margin there is not a phase margin.
      - model and extracted
    * - supply rejection at 1 MHz, model
      - 10 mA, at each corner's supply
-     - -1.0 dB
-     - 1.4 dB
+     - 8.4 dB
+     - 20.5 dB
      -
      - at least 20 dB (stretch)
      - model
@@ -221,7 +229,7 @@ Loop margins against load
 
    Phase margin with every loop broken at G (left, row 2) and margin at the
    VPT probe (right) against load at the five corners, with zero load at the
-   left edge, from the loop_g and loop benches of the CI run at e587c3a on the
+   left edge, from the loop_g and loop benches of the CI run at 1d2234e on the
    extracted view. The least margin at G is 49.5 deg at ss_cold, 10 mA. At
    light load the VPT return ratio has a right-half-plane pole, so its margin
    there is not a phase margin.
@@ -233,7 +241,7 @@ Main loop Q against load
    :width: 100%
 
    Q of the main loop's complex pair (FB probe) against load at the five
-   corners, from the loop_fb bench of the CI run at e587c3a on the extracted
+   corners, from the loop_fb bench of the CI run at 1d2234e on the extracted
    view. A load whose non-dominant poles are real has no pair and is
    left out.
 
@@ -244,17 +252,17 @@ Load step
    :width: 100%
 
    Output during the 0 to 10 mA load step with 1 us edges at tt and ss_hot,
-   from the step bench of the CI run at e587c3a on the extracted view.
+   from the step bench of the CI run at 1d2234e on the extracted view.
 
 For bursts of the synthesizer (3 mA) and the LNA (7 mA) with 100 ns to 1 us
 edges, runs/burst_load.md gives the model's deviation and settling per edge
-at every corner (``make record-burst`` at 3ce5a74). Every edge settles to 1%
+at every corner (``make record-burst`` at fde4e25). Every edge settles to 1%
 before the next one. Between 3 and 10 mA the largest deviation is 143 mV
 (ss_hot, 10 to 3 mA in 100 ns). The release from 7 mA to no load in 100 ns
-and the step that follows it deviate by up to 344 mV (ss_hot), because the
-model's G rests on its soft rail at VIN after the release and the model leaves
-out the feedback stage's slope clamp, so treat those two edges as a model
-figure only.
+and the step that follows it deviate by up to 303 mV (ss_hot) and settle
+within 4.52 us, but the model's G rests on its soft rail at VIN after the
+release and the model leaves out the feedback stage's slope clamp, so treat
+those two edges as a model figure only.
 
 Supply rejection against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,11 +271,13 @@ Supply rejection against frequency
    :width: 100%
 
    Supply rejection against frequency at 10 mA, from ``make record-psr`` at
-   3ce5a74 (runs/psr_spectrum.md): the Verilog-A model fitted at each corner
+   fde4e25 (runs/psr_spectrum.md): the Verilog-A model fitted at each corner
    as lines, the transistors at tt (extracted view) at one point per decade as
-   markers. Near 1 MHz the rejection falls to about 0 dB at every corner.
+   markers. At 1 MHz the model gives 8.4 dB (ss_hot) to 21.6 dB (ff_hot), and
+   above it the rejection falls to a few dB at every corner, lowest near 10
+   to 25 MHz.
 
-The model follows the transistors within 1.8 dB from 10 kHz to 100 MHz at tt,
+The model follows the transistors within 5.3 dB from 10 kHz to 100 MHz at tt,
 but reads up to 10.8 dB low at 10 mA below 1 kHz, so use the transistor
 figures there.
 
@@ -279,22 +289,20 @@ Start-up
 
    Output at tt for the EN edges and re-enables, the 10 us supply ramp and the
    200 us supply ramp with EN tied to VIN, at no load and 10 mA, from the
-   startup, startup_supply and startup_ramp benches of the CI run at e587c3a
+   startup, startup_supply and startup_ramp benches of the CI run at 1d2234e
    on the extracted view.
 
 EN may be tied to VIN, and no delay is needed between the supply and EN. An
 undervoltage hold keeps the regulator off while VIN is below its trip
-(rising 0.92 to 1.42 V over the corners, with 37 to 67 mV of hysteresis, from
-runs of the bias block alone on its schematic) or still rising faster than
-about 75 mV/us (70 to 130 mV/us over the corners), so a fast supply ramp
-starts like an EN edge at full supply and a slower ramp is followed. With EN
-tied to VIN the output is within 2% within 12.99 us of VIN reaching 1.5 V for
-ramps of 1 and 10 us (ss_cold, 1 us ramp, no load), and an EN edge 15 us
-after a ramp starts as fast as one long after it. At no load the output runs
-about 0.5 us times the ramp rate above 1.2 V while VIN still rises, so at ff
-a ramp to 2.5 V of 50 to 54 us starts late (Not yet met); ramps of 30 to
-55 us start within 16.3 us otherwise, and every start after a supply ramp
-peaks at or below 1.295 V.
+(rising 0.88 to 1.41 V over the corners, with 34 to 61 mV of hysteresis, from
+runs of the bias block alone on its schematic). From the trip on, the output
+follows a supply ramp of any rate. With EN tied to VIN the output is within
+2% within 13.02 us of VIN reaching 1.5 V for ramps of 1 and 10 us (ss_cold,
+1 us ramp, no load) and within 8.28 us for ramps of 30 to 55 us to each
+corner's supply. For ramps to 2.5 V of 25 to 80 us with slow and typical
+devices at -40 and 85 C it is within 9.90 us (ss, 2.5 V, -40 C, 25 us ramp, no load). An EN edge
+15 us after a ramp starts as fast as one long after it, and every start after
+a supply ramp peaks at or below 1.299 V.
 
 Area
 ----
@@ -317,19 +325,13 @@ Not yet met
 - A load step from 10 mA to zero moves the output by up to 184 mV at ss_hot
   (85 C, 1.5 V), against 180 mV, and the step from zero to 10 mA by 161 mV.
   It stays within 141 mV at the other corners.
-- At 1.5 V the supply rejection at 10 kHz is 26.4 dB at ss_hot, 28.4 dB at
-  ff_hot and 35.5 dB at tt, against 36 dB. At 2.0 and 2.5 V it is at least
-  40.4 dB everywhere.
+- At 1.5 V the supply rejection at 10 kHz is 26.5 dB at ss_hot and 28.6 dB
+  at ff_hot, against 36 dB. It is 36.5 dB at tt and at least 39.9 dB at the
+  other corners and supplies.
 - If you take EN low for only about 1.5 us at no load, the output is still
   near 0.8 V when EN returns, and it then overshoots to 1.431 V at ss_cold
   (1.307 V at ss_hot, 1.278 V at tt). After 5 us low it peaks at 1.300 V at
   ss_cold. A first enable from 0 V and every supply ramp with EN tied to VIN
   stay below 1.32 V at every corner.
-- With EN tied to VIN and no load, a supply ramp to 2.5 V of about 50 to
-  54 us (45 to 51 mV/us) at ff starts late: the output runs 2.0 to 2.4% above
-  its final value while VIN still rises and enters the 2% band only as the
-  ramp ends, against 20 us. The 50 us ramp takes 20.10 us at ff_hot and
-  20.04 us at ff_cold (CI run at 3ee84f0); scratch runs of one regulator in the
-  same view took 20.87 us (52 us ramp) and 21.62 us (54 us ramp) at ff_hot.
-  At 10 mA, and at the other corners, every ramp meets it.
-- Supply rejection at 1 MHz is a few dB only, far from the 20 dB stretch goal.
+- Supply rejection at 1 MHz is 11.9 dB at ss_hot and 17.1 dB at tt, both at
+  1.5 V, against the 20 dB stretch goal.

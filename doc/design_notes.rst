@@ -414,33 +414,33 @@ from 0.9 to 1.4 V, because VOUT reached 1.2 V while VIN was still rising.
 The slow ramp stayed at or below 1.27 V for every release point.
 
 schtill_bias therefore holds ``enb`` high (as xp16 does during the core's
-own start) while the supply is low or still rising fast. The trip is two
-stacked NMOS gate drops against about 30 nA from the core, with 15 nA more
-while held for hysteresis. It follows the threshold voltage, so it is
-highest where the loop needs the most headroom. Its input is VIN through
-2 MOhm of rhigh and 0.5 pF of cap_cmim, about 1 us (2 us at ss_cold), which
-only filters dips. A rise detector (0.4 pF from VIN into an NMOS mirror against
-about 30 nA from the core) opens the trip stack while VIN rises faster than
-about 75 mV/us (70 to 130 mV/us over the corners, part "Ramps near the
-detector's threshold" below), so a 1 us or 10 us ramp is let go as it ends
-and starts like an EN edge at full supply, and a slower ramp, such as the
-200 us ramp, is followed. Once VIN is good a switch bypasses the detector, so a supply step in
-use never holds the regulator. While asleep the stack is cut off from ``uv``
-and ``uv`` is held high, so the hold is already on when the core wakes, and
-the detector rests with ``sr`` at GND. Neither draws current with EN low.
+own start) while the supply is low. The trip is two stacked NMOS gate drops
+against about 30 nA from the core, with 15 nA more while held for
+hysteresis. It follows the threshold voltage, so it is highest where the loop
+needs the most headroom. Its input is VIN through 2 MOhm of rhigh and 0.5 pF
+of cap_cmim, about 1 us (2 us at ss_cold), which only filters dips. While
+asleep the stack is cut off from ``uv`` and ``uv`` is held high, so the hold
+is already on when the core wakes. It draws no current with EN low.
+
+A supply ramp that the hold lets go while it still rises is now followed
+closely, because C_N1a goes to GND (part "Supply ramps to 2.5 V
+with ss and tt devices" below). Until then a rise detector also held every
+ramp faster than its threshold until it ended, and the parts "Start at
+ss_cold when EN follows the supply" and "Ramps near the detector's
+threshold" below describe that circuit.
 
 The trip points below come from scratch runs of schtill_bias alone on the
-schematic (with the 0.4 pF detector), with EN tied to VIN through 1 kOhm and
-VIN swept at 1.8 V/ms.
+schematic, with EN tied to VIN through 1 kOhm and VIN swept at 1.8 V/ms,
+taken where ``vok`` crosses half of VIN.
 
 ========  ==============  ===============
 corner    rising VIN (V)  falling VIN (V)
 ========  ==============  ===============
-tt        1.173           1.125
-ss_cold   1.423           1.382
-ss_hot    1.141           1.084
-ff_cold   1.197           1.160
-ff_hot    0.917           0.850
+tt        1.150           1.109
+ss_cold   1.405           1.370
+ss_hot    1.111           1.065
+ff_cold   1.182           1.149
+ff_hot    0.884           0.823
 ========  ==============  ===============
 
 Levels in shutdown
@@ -660,6 +660,16 @@ Records and sign-off time
   60 us with 0.35 or 0.45 pF. The fallback is now 100 us. Reruns of all 210 dc decks of that CI run with
   it swept every point: 209 found their point by Newton as before, and
   sample 13 after one fallback, at 1.1979 V, as with the 1 pF detector.
+- The CI run at 1d2234e lost the dc bench's mismatch sample 13 at ff_cold,
+  2.5 V. Newton lost the sweep at 9.25 mA, and the fallback, a transient from
+  zero with the full 9.25 mA on the ideal sink, ended with VOUT at -14.8 V
+  and FB at -12.3 V, where the pass device carries the load at 0.5 V of gate
+  drive across 17 V. The sweep stayed there (-14.97 V at 10 mA). The same
+  deck swept every point by Newton once the sweep's iteration limit (itl2)
+  was raised from 50 to 1000, so the dc bench now sets it. ``signoff sim
+  signoff/schtill.toml dc`` at fde4e25 ran all 210 decks without a transient
+  fallback, with the mismatch samples from 1.1847 V (ss_hot, 2.5 V, sample
+  10) to 1.2118 V (ss_cold, 2.5 V, sample 1).
 - The first run of the split loop benches lost loop_fb at ss_hot. Its
   transient operating point at 10 uA stopped with a timestep too small,
   where the combined deck had passed at every corner and load. The split decks
@@ -971,3 +981,99 @@ and after), and the EN-edge starts take 9.33 us at worst. The 200 us ramp
 peaks at 1.2543 V at worst (ss_cold, 10 mA, startup_ramp at every corner).
 The trip table above is from runs with the 0.4 pF detector.
 
+
+Supply ramps to 2.5 V with ss and tt devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+startup_supply_slow ran only at the specification's five corners. There the
+ss corners have a 1.5 V supply and tt 1.8 V, so VIN reaches 1.5 V as a ramp
+ends or shortly before, and neither a long hold nor an output that runs high
+while VIN rises can show. crossings/schtill_supply_ramps.toml runs the bench
+with ss devices (wcs passives) and tt devices at 2.5 V, -40 and 85 C, for
+ramps to 2.5 V of 25, 30, 34, 40, 50, 60, 70 and 80 us at no load and 10 mA,
+and signs row 5's time and peak there (``make crossings``). At 740568e
+(``signoff run`` of that configuration, extracted cells) 15 of the 64 starts
+missed 20 us, all at no load, and the highest peak was 1.308 V (tt, -40 C,
+40 us ramp, 10 mA):
+
+==================  =============================================
+crossing            starts later than 20 us (ramp: time)
+==================  =============================================
+ss, 2.5 V, -40 C    25 us: 22.50, 30 us: 24.47, 34 us: 25.99,
+                    50 us: 20.58, 60 us: 24.40, 70 us: 28.24,
+                    80 us: 32.08
+ss, 2.5 V, 85 C     50 us: 20.59, 60 us: 24.44, 70 us: 28.30,
+                    80 us: 32.16
+tt, 2.5 V, -40 C    50 us: 20.29, 60 us: 24.12
+tt, 2.5 V, 85 C     50 us: 20.33, 60 us: 24.19
+==================  =============================================
+
+There were two causes. The rise detector held a ramp faster than its
+threshold (70 to 90 mV/us at ss and tt) until it ended, whatever VIN's
+level, and the start after it took 8 to 12 us more. A slower ramp was
+followed with the output high. As VIN rises the mirror diode node X follows
+it, so Cm (X to VOUT) draws Cm dVIN/dt through the mirror diode, the mirror
+copies that current into N1, and stage 1 balances it only with an input error
+of about Cm (dVIN/dt) / gm1, with gm1 about 7 uS at zero load. With the
+detector's hold removed and nothing else changed, the output sat at 1.2396 V
+during the 50 us ramp at ss, 2.5 V, 85 C, no load, against 1.1971 V after it.
+
+The attempts, in scratch runs of one regulator on the schematic:
+
+1. A copy of the detector's current drawn from N1 (ten copies of the diode
+   under the 0.4 pF detector, so 4 pF times the rise rate), with the hold
+   kept. The 70 us ramp at ss, 2.5 V, -40 C, no load, started in 8.43 us in
+   place of 28.2 us and peaked at 1.1997 V in place of 1.2316 V. The held
+   ramps did not change.
+2. The same copy with the detector's hold removed. Ramps of 3 to 20 us at
+   the five corners and the four crossings then peaked at 1.277 V at most
+   (ss_cold, 10 mA), so once the mirror's current is cancelled no ramp needs
+   holding. But the 50 us ramp at ss, 2.5 V, 85 C, no load took 21.63 us.
+   After a ramp the diode's current falls only as the detector's own 0.4 pF
+   discharges through it, to about 45% 1 us after the ramp ends, so the copy
+   outlasts Cm's current and VOUT dipped to 1.1704 V against 1.196 V. Not
+   kept.
+3. C_N1a (3 pF) from N1 to GND in place of VIN, with the rise detector and
+   its switches in the trip stack removed. On a rising supply N1 follows VIN,
+   so C_N1a now takes from N1 most of the current that the mirror copies
+   there, with the same dynamics as Cm, so nothing outlasts the ramp. Its 3 pF
+   against Cm's 4 pF leaves about a quarter of the error. The loop does not
+   see the change, because VIN and GND are both AC ground. Ramps of 25 to
+   70 us at the four crossings started within 10.03 us and peaked at 1.290 V
+   at most, and ramps of 1 to 55 us at the five corners within 13.64 us
+   (ss_cold, 1 us ramp, no load) with peaks up to 1.281 V. Kept.
+
+C_N1b (5 pF) was not moved instead. At light load it would cancel more than
+Cm's current, and above about 1 mA its switch takes it off N1.
+
+On the extracted cells, ``signoff run crossings/schtill_supply_ramps.toml``
+at 1d2234e ended SIGNOFF PASS. The starts took 9.90 us at worst (ss, -40 C,
+25 us ramp, no load) and peaked at 1.2988 V at worst (ss, -40 C, 50 us ramp,
+10 mA). Times in us and peaks in V, no load and 10 mA:
+
+==================  ============  ============  ==============  ==============
+crossing            worst time,   worst time,   highest peak,   highest peak,
+                    no load       10 mA         no load         10 mA
+==================  ============  ============  ==============  ==============
+ss, 2.5 V, -40 C    9.90 (25 us)  5.67 (25 us)  1.2230 (25 us)  1.2988 (50 us)
+ss, 2.5 V, 85 C     5.90 (25 us)  1.82 (25 us)  1.2260 (25 us)  1.2740 (25 us)
+tt, 2.5 V, -40 C    5.14 (25 us)  3.38 (25 us)  1.2190 (25 us)  1.2880 (40 us)
+tt, 2.5 V, 85 C     1.45 (25 us)  0 (every)     1.2220 (25 us)  1.2380 (25 us)
+==================  ============  ============  ==============  ==============
+
+In the CI run at 1d2234e the figures that this change could move compare
+with those before it (CI runs at 3ee84f0 and e587c3a) as follows. The
+load-step deviation at ss_hot stays at 184.3 mV. The rejection at 10 kHz and
+1.5 V is 26.5 dB at ss_hot (26.4 dB before) and 36.5 dB at tt (35.5 dB), and
+at 1 MHz it rose from 0.3 to 11.9 dB at ss_hot and from 2.0 to 17.1 dB at tt,
+because the current that Cm draws from the mirror at the ripple's frequency
+is taken back in the same way. The model gives 8.4 dB at ss_hot in place of
+-1.0 dB. The re-enable after 1.5 us still peaks at 1.4312 V at ss_cold, the
+EN-edge starts take 9.34 us at worst (9.33 us), the starts after 1 us and
+10 us ramps 13.02 us (12.99 us, ss_cold, 1 us ramp), and the ramps of 30 to
+55 us at the five corners 8.28 us (20.10 us at ff_hot before). The ff ramps
+of 52 and 54 us, which took 20.87 and 21.62 us at ff_hot, are inside the
+band when VIN reaches 1.5 V at ff_hot and ff_cold (``signoff sim`` at
+1d2234e, no load). Every start after a supply ramp peaks at or below
+1.2749 V at the five corners, row 2 at G and at FB, the quiescent current
+(91.1 uA) and the bias start (0 us, 0.711 uA) did not move.

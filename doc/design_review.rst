@@ -306,14 +306,21 @@ now.
      - With EN tied to VIN, ss_cold started 45.7 us after the supply: an 8 us
        filter approached a trip 0.09 V under the 1.5 V rail.
      - high
-     - 1 us filter; a rise detector holds fast ramps.
-     - startup_supply, row supply_startup_time: 12.99 us worst.
+     - 1 us filter.
+     - startup_supply, row supply_startup_time: 13.02 us worst.
    * - S2
      - The rise detector held ramps to 2.5 V just above 45 mV/us until they
        ended: 29.99 us at ff_cold.
      - high
-     - Detector threshold raised to 70 to 130 mV/us.
-     - startup_supply_slow: 20.10 us worst, no load at ff; pending.
+     - Detector threshold raised, then the detector removed (S3).
+     - startup_supply_slow: 8.28 us worst.
+   * - S3
+     - Ramps to 2.5 V with ss and tt devices started up to 32 us late: held
+       until they ended, or followed high through Cm's current mirrored into
+       N1.
+     - high
+     - C_N1a to GND; no rise detector.
+     - schtill_supply_ramps rows: 9.90 us worst.
    * - D1
      - The documents called the VPT margin every loop's phase margin, but Cc
        and Cf stay closed there and its light-load return ratio has a
