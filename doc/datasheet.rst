@@ -41,17 +41,14 @@ reference         1.0 V through 10 kOhm
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of commit 1d2234e on a clean clone
+The figures come from the CI run of commit 80db557 on a clean clone
 (``.ci/run``, which runs ``signoff run signoff/schtill.toml``), on five
 corners: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C),
 ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). The amplifier, feedback
 stage, compensation capacitors and pass device are taken from their
 extracted layouts (capacitance only), the bias block and divider from their
-schematics (view "extracted" below). In that run one dc mismatch sample
-lost its operating point, so the mismatch row comes from
-``signoff sim signoff/schtill.toml dc`` at fde4e25 in the same view, with
-the sweep's iteration limit raised. The starts after ramps to 2.5 V with ss
-and tt devices come from ``make crossings`` (below).
+schematics (view "extracted" below). The starts after ramps to 2.5 V with ss
+and tt devices come from ``make crossings`` at 1d2234e (below).
 Typical is the tt value, minimum and
 maximum are over the five corners. The model's figures come from the model
 bench of the same run. Row 2 of the specification is the phase margin with

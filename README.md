@@ -45,7 +45,7 @@ C_N1a goes to GND, while C_N1b goes to VIN. When the supply rises, X follows it 
 
 ## Results
 
-The transistor figures below come from the CI run of commit 1d2234e on a clean clone (`.ci/run`, which runs `make test`), with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from the model bench of the same run. In that run one dc mismatch sample lost its operating point (ff_cold, 2.5 V, sample 13, VOUT read -14.97 V), so the mismatch row comes from `signoff sim signoff/schtill.toml dc` at fde4e25, where the sweep's iteration limit is raised. The row of ramps to 2.5 V with ss and tt devices comes from `make crossings` (`signoff run crossings/schtill_supply_ramps.toml` at 1d2234e). The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
+The transistor figures below come from the CI run of commit 80db557 on a clean clone (`.ci/run`, which runs `make test`), with schtill_ea, schtill_ccfb, schtill_comp and schtill_pass taken from their extracted layouts (capacitance only) and schtill_bias and schtill_div from their schematics. That is the view marked extracted (signoff's own table calls it schematic, because two cells are). Row 7 and the model's rejection come from the model bench of the same run. The row of ramps to 2.5 V with ss and tt devices comes from `make crossings` (`signoff run crossings/schtill_supply_ramps.toml` at 1d2234e). The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C), ss_hot (1.5 V, 85 C), ff_cold (2.5 V, -40 C) and ff_hot (2.5 V, 85 C). Worst is the worst value over the corners and conditions of the row.
 
 | row | figure | limit | worst value | where | view | status |
 |---|---|---|---|---|---|---|
@@ -100,10 +100,10 @@ The model bench fits the Verilog-A model at each corner and compares the two at 
 |---|---|---|---|
 | schtill_ea | 21961 um2 (310.2 x 70.8 um) | no violation | 31 devices, 11 ports match |
 | schtill_ccfb | 5934 um2 (165.4 x 35.9 um) | no violation | 20 devices, 8 ports match |
-| schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 9 ports match |
+| schtill_comp | 27729 um2 (237.0 x 117.0 um) | no violation | 7 devices, 10 ports match |
 | schtill_pass | 5017 um2 (166.3 x 30.2 um) | no violation | 2 devices, 4 ports match |
 
-The four cells ended SIGNOFF PASS in the same CI run (`signoff run signoff/schtill_{cell}.toml`), and the layout fault in the pass array was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. The whole CI run took 65 minutes, 3755 s of them in the regulator's spec check on eight cores, and ended SIGNOFF OPEN for the regulator, with every failure on the pending list.
+The four cells ended SIGNOFF PASS in the same CI run (`signoff run signoff/schtill_{cell}.toml`), and the layout fault in the pass array was caught. The project's own LU.b and wide-metal measures (`make rules`) find no violation in the four cells. The whole CI run took 62 minutes, 3584 s of them in the regulator's spec check on eight cores, and ended SIGNOFF OPEN for the regulator, with every failure on the pending list.
 
 Rows marked unmet are listed in signoff/pending with their figure and reason, and the design notes record the attempts. The release run ends SIGNOFF FAIL, because a release allows no open item and these rows are open. Two faults are planted on copies in every CI run: the divider tapped one unit off (reg fails, caught in this run) and a layout slip in the pass array (DRC or LVS fails). Three more are planted only by `signoff run --release`, each rerunning a loop bench at five corners: each half of Cf at half its size (tests/faults/comp_cf.patch, which the margin at G catches), C_N1a drawn at a third (tests/faults/comp_cn1.patch) and Cc drawn at a tenth (tests/faults/comp_cap.patch). In the release run at 733ded6 the Cc fault failed the VPT row at tt (8.64 deg), ss_cold and ss_hot, but at ff_cold and ff_hot, where the patched loop's margin is near or below zero, its operating point gave no margin, so signoff did not count it as caught. It is listed in signoff/pending. No release run has been made on the present circuit.
 
